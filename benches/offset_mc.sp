@@ -1,0 +1,38 @@
+onez stage offset at mid input, trim code 8
+.include $ROOT/spice/onez_sadc.sp
+.include $ROOT/spice/onez_stage.sp
+.include $ROOT/spice/onez_core.sp
+.param code=8 thp_shift=0 thn_shift=0
+.include $ROOT/benches/core_fixture.sp
+
+* b transfers, a transfers, a samples 0.5 V in h0 and forms its residue in h1
+vvin vin_s 0 0.5
+vp0 p0_s 0 pwl(0 0 105.3n 0 105.4n {vdd} 205.3n {vdd} 205.4n 0)
+xp0 p0 p0_s vdd_s 0 sg13g2_buf_2
+* measurement reference only
+ehalf half 0 vdd 0 0.5
+xcore clk p0 vin vrefp vcm vcmx vrefn vthp vthn vzc vpre_hi vpre_lo ibias t3 t2 t1 t0 hia loa hib lob vdd 0
++ onez_core
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(xcore.outa) v(xcore.rsta) v(hia) v(loa) v(vin) v(vdd) v(half)
+tran 50p 205n 0 50p
+meas tran vout find v(xcore.outa) at=204n
+meas tran supply find v(vdd) at=204n
+meas tran sampled when v(xcore.rsta)=v(half) fall=1 from=155n to=165n
+meas tran vsampled find v(vin) at=sampled
+meas tran hi find v(hia) at=204n
+meas tran lo find v(loa) at=204n
+let vr = 0.25
+if lo > supply / 2
+  let vr = 0.5
+end
+if hi > supply / 2
+  let vr = 0.75
+end
+let offset = 1000 * (vout - (2 * vsampled - vr)) / 2
+echo "offset_mv = $&offset"
+.endc
+.end

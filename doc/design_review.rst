@@ -1,0 +1,123 @@
+Design review
+=============
+
+The plan was read by reviewers who had no part in it, each working concrete cases through it with
+numbers. Every finding is listed below with the fix that the design carries and the run that covers
+it. Findings 17 and 18 come from a second reading of the plan. Where no run covers a finding yet,
+the table says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - 1 kohm gates between the current and C2 lag the output by 0.7 ns, and their 25% change over
+       the range moves the overshoot with the output level
+     - high
+     - The current enters C2's bottom plate directly. Sampling, reference, reset and ext switches
+       are bootstrapped, so the sampling switch is 60 to 70 ohm at ss_cold and the three reference
+       switches agree within 6%.
+     - ``stage`` residue sweep at every corner; MDAC block bench ``mdac_switch``
+   * - 2
+     - With ``vpre_hi`` at 0.25 V the lowest D = +1 target starts only 11 mV below the threshold
+     - high
+     - ``vpre_hi`` is 0.185 V and ``vpre_lo`` 0.12 V, so every ramp starts 130 mV or more below its
+       target.
+     - ``stage`` cases at 0.4376 and 0.5626 V and with the thresholds moved by -30 mV (outputs down
+       to 0.33 V); the crossings run is not done yet
+   * - 3
+     - 5 kohm-class gates on 1 pF leave 5 mV of a 0.5 V step between channels
+     - high
+     - Bootstrapped sampling and ext switches (under 100 and 250 ohm at ss_cold). In h0 MDAC B's C1
+       floats, so B adds only its C2 in series with its summing node to the load on ``vin``.
+     - ``convert`` levels in alternating order
+   * - 4
+     - Moving the detector select onto a floating summing node shares charge with it
+     - medium
+     - The select moves at the clock edge while the new summing node is still held at vcm. Both
+       detector input pairs stay biased and the select steers their drains, so no gate charge moves.
+     - ``stage``: the first level of every run follows a transfer of B
+   * - 5
+     - Adding one before the shift turns ``acc`` = 1023 into code 1024
+     - medium
+     - The code is ``(acc + 1024) >> 1`` with ``acc`` within +-1023.
+     - ``convert`` end levels; the logic bench with cases at +-1023 is not built yet
+   * - 6
+     - With 20 mV of margin and 1.5 ns of delay the slow corner needs 45 uA and 23 ns of transfer
+     - high
+     - ``vzc`` is 0.475 V and the trim spans 50 to 130 uA in 16 codes.
+     - ``stage`` ``transfer_ns`` and ``trim_code`` at every corner
+   * - 7
+     - 16 levels at a 10 ps step cost 77 to 102 CPU minutes a corner
+     - high
+     - Four processes for every long bench, a maximum step of 50 ps for the stage and 100 ps for whole
+       conversions, two-round trim searches of four runs, and ``minutes`` on each long bench.
+     - CPU time of each bench, in the README
+   * - 8
+     - A true sigma of 1.6 mV exceeds 2 mV in one run in ten of 20 samples
+     - medium
+     - The offset budget aims at 1.4 mV.
+     - ``offset_mc``
+   * - 9
+     - Both current sources run at all times, and the first budget counted one
+     - medium
+     - Both are counted, 407 uW in all against 480 uW.
+     - ``power``
+   * - 10
+     - A first-stage residue error returns up to twice in later cycles, so 1 mV leaves no margin
+     - medium
+     - 0.6 mV at the output is budgeted, and the current holds within 0.5% from 0.25 to 0.76 V
+       (0.42% at ss_cold and code 15 in ``isrc_dc``).
+     - ``stage`` residue and ``convert``
+   * - 11
+     - The model had no path for the fixed summing-node offset or for noise
+     - medium
+     - The model takes ``td_eff``, the fixed offset and the noise from block runs.
+     - none yet; the model is not built
+   * - 12
+     - C1 and C2 switched only when the transfer opened, so the preset shared charge and the detector
+       began every transfer tripped
+     - high
+     - C1 goes to ``vr`` when the preset window opens, and the detector latch is re-armed at its end.
+     - ``stage`` cases at the lowest D = +1 and D = 0 targets
+   * - 13
+     - The trim could not reach the slow corner
+     - high
+     - As finding 6.
+     - ``stage`` at ss_cold; the crossings run is not done yet
+   * - 14
+     - Two bench inputs sat exactly on the sub-ADC thresholds
+     - medium
+     - Inputs run from 0.26 to 0.74 V in 30 mV steps, residues are judged with the decision that the
+       transistors took, and inputs 0.1 mV either side of each threshold accept either residue.
+     - ``stage``
+   * - 15
+     - A 1 kohm preset switch left 8 mV of the preset step, which ate the redundancy
+     - medium
+     - The preset switches are under 500 ohm (190 to 330 ohm in ``mdac_switch``).
+     - ``stage`` runs with ``vthp`` and ``vthn`` moved by 30 mV
+   * - 16
+     - A samples the input from its h9 state and keeps 1.9 LSB of it
+     - medium
+     - The switch sizes of finding 1. The plan keeps a lever in reserve (close h9's transfer at 30 ns).
+     - ``convert`` levels in alternating order
+   * - 17
+     - The sampling current of the idle MDAC returns through ``vcm``, which is also the D = 0
+       reference, so with 50 ohm the D = 0 residues end 3 mV low
+     - high
+     - The summing-node reset has its own pin ``vcmx`` and wire. Each reference may have at most
+       50 ohm of source impedance, and both benches drive every reference through 50 ohm and a
+       shared 5 ohm wire.
+     - ``stage`` residue, which mixes D = 0 and D = +-1 inputs
+   * - 18
+     - Swapped or stuck decision wires give codes on a falling or flat line, which the endpoint fit
+       accepts
+     - high
+     - ``convert`` also reports ``end_error_lsb``, the distance of the codes at 0.26 and 0.74 V from
+       the ideal 20 and 1003, and a goal holds it to 12 LSB.
+     - ``convert`` goal; ``tests/test_measure.py``

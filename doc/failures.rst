@@ -1,0 +1,47 @@
+Design failures
+===============
+
+Each entry is a failure met while building Onez, with its cause and the fix that the design now
+carries.
+
+Mid-rail switches at 1.08 V
+---------------------------
+A transmission gate at 0.5 V has about 35 kohm*um at ss_cold (``design/tables/switch_ss_cold.csv``),
+because both devices sit near threshold with body effect. A 100 ohm sampling switch would have needed
+350 um of NMOS, whose junctions alone would have made the load on the ramp level-dependent. The
+sampling, ext, reset and reference switches are bootstrapped (Vgs = vdd), which gives 0.96 to
+1.14 kohm*um from 0.25 to 0.75 V. The preset switches at 0.12 and 0.185 V are plain NMOS.
+
+Slow sub-ADC comparator at ss_cold
+----------------------------------
+The PMOS-input StrongARM needs 2.3 ns to resolve 1 mV at the 0.5625 V threshold at ss_cold
+(``benches/blocks/cmp_decision.sp``), against the 1.5 ns of the first timing plan, because its input
+pair has only about 0.5 V of gate drive at 1.08 V. The timing generator now places the preset window
+after the decision at every corner instead of at a fixed 3.5 ns.
+
+Sampling-switch kick on the sub-ADC input
+-----------------------------------------
+With the comparators strobed after the sampling switches opened, the turn-off of the bootstrapped gate
+(from vin + vdd to 0) pulled the node that the comparators read by up to 0.2 V, and a 0.5 V input
+decided D = -1. Because the sample is fixed when the summing-node switch opens, the comparators now
+strobe right after that, and the sampling switches open only once the comparators have decided.
+
+Summing-node reset injection
+----------------------------
+Opening the bootstrapped reset switch left the MDAC output 11.9 mV high at tt. A dummy NMOS on the
+summing node, driven from the complement, takes the channel charge back.
+
+Cascode bias of the current source
+----------------------------------
+With only the 16 kohm bias resistor behind it, the cascode gate of ``onez_isrc`` was disturbed by each
+steering edge for several ns and the turn-on took 3 ns. A 1 pF ``cap_cmim`` now holds it.
+
+Detector delay
+--------------
+The first detector (a select switch and three resistor-loaded stages) took 3.0 to 3.6 ns from the
+crossing to the steering edge, so the trim could not bring the overshoot down to 25 mV within its
+current range. The second used two input pairs with steered drains and an inverter threshold stage.
+It reached 1.4 ns at tt and 1.9 ns at ss_cold, but its offset sigma rose to 2.5 mV because of a
+mirror stage after a preamp gain of 3. Switching a pair's tail off instead of steering its drains
+moved the released summing node by 12 mV, and half-size dummy switches at the select made the
+disturbance worse (6 mV).

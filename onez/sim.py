@@ -1,0 +1,142 @@
+"""Deck assembly and ngspice runs for the command benches."""
+
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+LEVELS = ["spice/onez_sadc.sp", "spice/onez_stage.sp", "spice/onez_core.sp", "spice/onez_adc.sp"]
+MAX_PROCESSES = 4
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner():
+    """The corner that signoff hands to a command bench."""
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationError("not run by signoff: " + ", ".join(missing) + " unset")
+    return {
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "folder": os.environ["SIGNOFF_DIR"],
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "name": os.environ["SIGNOFF_CORNER"],
+    }
+
+
+def spiceinit():
+    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+    models = ["mosvar", "psp103", "psp103_nqs", "r3_cmc"]
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {kit}/libs.tech/ngspice/osdi/{model}.osdi" for model in models]
+    return "\n".join(lines) + "\n"
+
+
+def subcircuits(text):
+    return {match.lower() for match in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I)}
+
+
+def instances(text):
+    names = set()
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0][0] in "xX" and len(words) > 2:
+            last = [word for word in words[1:] if "=" not in word]
+            if last:
+                names.add(last[-1].lower())
+    return names
+
+
+def kit_cells(names):
+    """Definitions of the kit standard cells in names."""
+    path = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                        "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+    with open(path) as handle:
+        text = handle.read()
+    found = {}
+    for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends[^\n]*", text, re.M | re.S | re.I):
+        if match.group(1).lower() in names:
+            found[match.group(1).lower()] = match.group(0)
+    missing = names - set(found)
+    if missing:
+        raise SimulationError("kit cells not found: " + ", ".join(sorted(missing)))
+    return "\n".join(found[name] for name in sorted(found))
+
+
+def deck(site, title, body, extra_files=()):
+    """A whole deck: corner header, the cells under test, the levels above them and the bench body."""
+    parts = []
+    for path in [site["header"], site["netlist"]]:
+        with open(path) as handle:
+            parts.append(handle.read())
+    for path in LEVELS + list(extra_files):
+        full = path if os.path.isabs(path) else os.path.join(ROOT, path)
+        with open(full) as handle:
+            parts.append(handle.read())
+    text = "\n".join(parts) + "\n" + body
+    needed = {name for name in instances(text) if name.startswith("sg13g2_")} - subcircuits(text)
+    if needed:
+        text = text.replace(body, kit_cells(needed) + "\n" + body)
+    return title + "\n" + text + "\n.end\n"
+
+
+def run(folder, text, timeout):
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(spiceinit())
+    with open(os.path.join(folder, "run.sp"), "w") as handle:
+        handle.write(text)
+    try:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
+                                text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{folder}: ngspice ran past {timeout} s") from error
+    log = result.stdout + result.stderr
+    with open(os.path.join(folder, "run.log"), "w") as handle:
+        handle.write(log)
+    failures = [line for line in log.splitlines()
+                if re.search(r"\berror\b|timestep too small|singular matrix", line, re.I)]
+    if result.returncode != 0 or failures:
+        raise SimulationError(f"{folder}: ngspice failed: " + "; ".join(failures[:5] or [f"exit {result.returncode}"]))
+    return log
+
+
+def run_all(jobs, timeout):
+    """Run (folder, deck) pairs, at most four ngspice processes at a time; every one must pass."""
+    with ThreadPoolExecutor(max_workers=MAX_PROCESSES) as pool:
+        futures = [pool.submit(run, folder, text, timeout) for folder, text in jobs]
+        return [future.result() for future in futures]
+
+
+def values(log, prefix):
+    """Lines 'prefix key=value key=value ...' echoed by a deck, as a list of dicts."""
+    rows = []
+    for line in log.splitlines():
+        if not line.startswith(prefix + " "):
+            continue
+        row = {}
+        for field in line[len(prefix) + 1:].split():
+            key, _, value = field.partition("=")
+            try:
+                row[key] = float(value)
+            except ValueError as error:
+                raise SimulationError(f"unparsed value in: {line}") from error
+        rows.append(row)
+    return rows
+
+
+def fail(message):
+    print(f"error: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def report(figures):
+    """Figures as 'name = value' lines, the form that signoff reads."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")

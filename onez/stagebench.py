@@ -1,0 +1,91 @@
+"""Closed-loop runs of MDAC A in the whole analog core, one residue per 200 ns cycle."""
+
+import os
+
+from onez import measure, sim
+
+FIXTURE = os.path.join(sim.ROOT, "benches", "core_fixture.sp")
+FIRST_CYCLE_NS = 105.0
+CYCLE_NS = 100.0
+MAX_STEP_PS = 50
+CORE = ("xcore clk p0 vin vrefp vcm vcmx vrefn vthp vthn vzc vpre_hi vpre_lo ibias t3 t2 t1 t0 "
+        "hia loa hib lob vdd 0 onez_core")
+
+
+def body(vdd, levels, code, thp_shift=0.0, thn_shift=0.0):
+    """Deck body: b transfers, then a transfers; then for each level a samples vin in h0 and
+    forms its residue in h1. From the first h0 on, b only carries vin to a."""
+    with open(FIXTURE) as handle:
+        fixture = handle.read()
+    lines = [f".param code={code} thp_shift={thp_shift} thn_shift={thn_shift}", fixture]
+
+    vin = [f"0 {levels[0]}"]
+    for index, level in enumerate(levels[1:], start=1):
+        moved = FIRST_CYCLE_NS + CYCLE_NS * index - 45
+        vin += [f"{moved}n {levels[index - 1]}", f"{moved + 1}n {level}"]
+    p0 = ["0 0", f"{FIRST_CYCLE_NS + 0.3}n 0", f"{FIRST_CYCLE_NS + 0.4}n {vdd}"]
+    lines.append("vvin vin_s 0 pwl(" + " ".join(vin) + ")")
+    lines.append("vp0 p0_s 0 pwl(" + " ".join(p0) + ")")
+    lines.append("xp0 p0 p0_s vdd_s 0 sg13g2_buf_2")
+    lines.append(CORE)
+
+    stop = FIRST_CYCLE_NS + CYCLE_NS * len(levels)
+    lines += [".option method=gear reltol=1e-4", ".control", "set num_threads=1",
+              "save v(xcore.outa) v(xcore.vxa) v(hia) v(loa) v(xcore.xfa) v(xcore.ena) v(xcore.rsta) v(vin)",
+              f"tran {MAX_STEP_PS}p {stop}n 0 {MAX_STEP_PS}p"]
+    half = vdd / 2
+    for index, level in enumerate(levels):
+        h1 = FIRST_CYCLE_NS + CYCLE_NS * index + 50
+        sample = h1 + 49
+        lines += [
+            f"meas tran open{index} when v(xcore.xfa)={half} rise=1 from={h1}n to={h1 + 49}n",
+            f"meas tran stop{index} when v(xcore.ena)={half} fall=1 from={h1}n to={h1 + 50}n",
+            f"meas tran vout{index} find v(xcore.outa) at={sample}n",
+            f"meas tran vx{index} find v(xcore.vxa) at={sample}n",
+            f"meas tran hi{index} find v(hia) at={sample}n",
+            f"meas tran lo{index} find v(loa) at={sample}n",
+            f"meas tran sampled{index} when v(xcore.rsta)={half} fall=1 from={h1}n to={h1 + 10}n",
+            f"meas tran vin{index} find v(vin) at=sampled{index}",
+            f"let transfer{index} = (stop{index} - open{index}) * 1e9",
+            f"echo residue level={level} vin=$&vin{index} vout=$&vout{index} vx=$&vx{index} "
+            f"hi=$&hi{index} lo=$&lo{index} transfer=$&transfer{index}",
+        ]
+    lines += [".endc"]
+    return "\n".join(lines) + "\n"
+
+
+def runs(site, tag, jobs, timeout=3600):
+    """jobs: list of (levels, code, thp_shift, thn_shift); returns (job, rows) pairs."""
+    decks = []
+    for index, (levels, code, thp, thn) in enumerate(jobs):
+        folder = os.path.join(site["folder"], f"{tag}{index}")
+        text = sim.deck(site, f"onez stage {tag}{index}", body(site["vdd"], levels, code, thp, thn))
+        decks.append((folder, text))
+    logs = sim.run_all(decks, timeout)
+    results = []
+    for job, log in zip(jobs, logs):
+        rows = sim.values(log, "residue")
+        if len(rows) != len(job[0]):
+            raise sim.SimulationError(f"{tag}: {len(rows)} residues for {len(job[0])} levels")
+        for row in rows:
+            row["decision"] = measure.decision(row["hi"], row["lo"], site["vdd"])
+        results.append((job, rows))
+    return results
+
+
+def split(levels, parts):
+    """Levels dealt into parts runs, as even as possible, keeping their order."""
+    size = -(-len(levels) // parts)
+    return [levels[start:start + size] for start in range(0, len(levels), size)]
+
+
+def trim_search(site, level=0.5):
+    """Offset at one input for the end codes, then for the two codes around the zero crossing
+    that they bracket; four runs at most."""
+    offsets = {}
+    for tag, codes in (("trim_a", [0, 15]), ("trim_b", None)):
+        trial = codes if codes is not None else measure.next_trims(offsets, count=2)
+        for (_, code, _, _), rows in runs(site, tag, [([level], code, 0.0, 0.0) for code in trial]):
+            errors = measure.residue_errors([(row["vin"], row["vout"], row["decision"]) for row in rows])
+            offsets[code] = measure.stage_offset_mv(errors)
+    return measure.best_trim(offsets), offsets
