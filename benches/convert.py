@@ -45,6 +45,7 @@ def body(vdd, levels, code, cosim):
     lines.append(f"vrst rst_s 0 pwl(0 0 80n 0 80.1n {vdd})")
     lines.append("xrst rst_n rst_s vdd_s 0 sg13g2_buf_1")
     lines.append(ADC)
+    lines.append(stagebench.NODESET.format("xadc.xcore"))
 
     stop = FIRST_EDGE_NS + CONVERSION_NS * len(levels) + 80
     bits = " ".join(f"v(dout{bit})" for bit in range(10))

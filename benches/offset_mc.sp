@@ -14,6 +14,9 @@ ehalf half 0 vdd 0 0.5
 xcore clk p0 vin vrefp vcm vcmx vrefn vthp vthn vzc vpre_hi vpre_lo ibias t3 t2 t1 t0 hia loa hib lob vdd 0
 + onez_core
 
+* help the operating point past floating capacitor nodes
+.nodeset v(xcore.vxa)=0.5 v(xcore.vxb)=0.5 v(xcore.outa)=0.5 v(xcore.outb)=0.5
++ v(xcore.xa.xmdac.n1)=0.5 v(xcore.xb.xmdac.n1)=0.5
 .option method=gear reltol=1e-4
 .control
 set num_threads=1

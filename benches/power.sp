@@ -26,6 +26,9 @@ cdout0 dout0 0 10f
 cvalid valid 0 10f
 csync sync 0 10f
 
+* help the operating point past floating capacitor nodes
+.nodeset v(xadc.xcore.vxa)=0.5 v(xadc.xcore.vxb)=0.5 v(xadc.xcore.outa)=0.5 v(xadc.xcore.outb)=0.5
++ v(xadc.xcore.xa.xmdac.n1)=0.5 v(xadc.xcore.xb.xmdac.n1)=0.5
 .option method=gear reltol=1e-4
 .control
 set num_threads=1

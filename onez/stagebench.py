@@ -8,6 +8,10 @@ FIXTURE = os.path.join(sim.ROOT, "benches", "core_fixture.sp")
 FIRST_CYCLE_NS = 105.0
 CYCLE_NS = 100.0
 MAX_STEP_PS = 50
+# the summing nodes, bottom plates and outputs float at dc, and one transfer window is open there
+NODESET = ("* help the operating point past floating capacitor nodes\n"
+           ".nodeset v({0}.vxa)=0.5 v({0}.vxb)=0.5 v({0}.outa)=0.5 v({0}.outb)=0.5 "
+           "v({0}.xa.xmdac.n1)=0.5 v({0}.xb.xmdac.n1)=0.5")
 CORE = ("xcore clk p0 vin vrefp vcm vcmx vrefn vthp vthn vzc vpre_hi vpre_lo ibias t3 t2 t1 t0 "
         "hia loa hib lob vdd 0 onez_core")
 
@@ -28,6 +32,7 @@ def body(vdd, levels, code, thp_shift=0.0, thn_shift=0.0):
     lines.append("vp0 p0_s 0 pwl(" + " ".join(p0) + ")")
     lines.append("xp0 p0 p0_s vdd_s 0 sg13g2_buf_2")
     lines.append(CORE)
+    lines.append(NODESET.format("xcore"))
 
     stop = FIRST_CYCLE_NS + CYCLE_NS * len(levels)
     lines += [".option method=gear reltol=1e-4", ".control", "set num_threads=1",
