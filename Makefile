@@ -27,6 +27,7 @@ build/onez_seq_syn.sp: build/onez_seq_syn.json scripts/netlist_spice.py
 
 convert: build
 	signoff sim signoff/onez.toml convert --corner tt
+	@grep -h "^level" build/signoff/onez.sim.convert/spec/convert/tt/command.log
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -t .

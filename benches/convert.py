@@ -11,7 +11,7 @@ from onez import measure, sim, stagebench  # noqa: E402
 LEVELS = [round(0.26 + 0.032 * step, 4) for step in range(16)]
 PROCESSES = 4
 CONVERSION_NS = 500.0
-FIRST_EDGE_NS = 105.0
+FIRST_EDGE_NS = 155.0
 MAX_STEP_PS = 100
 VVP = os.path.join(sim.ROOT, "build", "onez_seq.vvp")
 COSIM = os.path.join(sim.ROOT, "benches", "onez_seq_cosim.sp")
@@ -49,7 +49,7 @@ def body(vdd, levels, code, cosim):
 
     stop = FIRST_EDGE_NS + CONVERSION_NS * len(levels) + 80
     bits = " ".join(f"v(dout{bit})" for bit in range(10))
-    lines += [".option method=gear reltol=1e-4", ".control", "set num_threads=1",
+    lines += [stagebench.OPTIONS, ".control", "set num_threads=1",
               f"save v(valid) v(vin) {bits}", f"tran {MAX_STEP_PS}p {stop}n 0 {MAX_STEP_PS}p"]
     half = vdd / 2
     for index in range(len(levels)):

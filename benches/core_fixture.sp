@@ -38,8 +38,8 @@ xt2 t2 t2_s vdd_s 0 sg13g2_buf_1
 xt1 t1 t1_s vdd_s 0 sg13g2_buf_1
 xt0 t0 t0_s vdd_s 0 sg13g2_buf_1
 
-* 10 MHz clock, first rising edge at 5 ns
-vclk clk_s 0 pulse(0 {vdd} 5n 0.1n 0.1n 49.9n 100n)
+* 10 MHz clock, high at dc, falling edges at 5 ns + k x 100 ns
+vclk clk_s 0 pulse({vdd} 0 5n 0.1n 0.1n 49.9n 100n)
 xclk clk clk_s vdd_s 0 sg13g2_buf_4
 
 * input through the 5 kohm source of the multiplexer

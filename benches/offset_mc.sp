@@ -5,9 +5,10 @@ onez stage offset at mid input, trim code 8
 .param code=8 thp_shift=0 thn_shift=0
 .include $ROOT/benches/core_fixture.sp
 
-* b transfers, a transfers, a samples 0.5 V in h0 and forms its residue in h1
+* a transfers what it tracked at dc, b transfers, a transfers, then a samples 0.5 V in h0 and
+* forms its residue in h1
 vvin vin_s 0 0.5
-vp0 p0_s 0 pwl(0 0 105.3n 0 105.4n {vdd} 205.3n {vdd} 205.4n 0)
+vp0 p0_s 0 pwl(0 {vdd} 55.3n {vdd} 55.4n 0 155.3n 0 155.4n {vdd})
 xp0 p0 p0_s vdd_s 0 sg13g2_buf_2
 * measurement reference only
 ehalf half 0 vdd 0 0.5
@@ -17,17 +18,17 @@ xcore clk p0 vin vrefp vcm vcmx vrefn vthp vthn vzc vpre_hi vpre_lo ibias t3 t2 
 * help the operating point past floating capacitor nodes
 .nodeset v(xcore.vxa)=0.5 v(xcore.vxb)=0.5 v(xcore.outa)=0.5 v(xcore.outb)=0.5
 + v(xcore.xa.xmdac.n1)=0.5 v(xcore.xb.xmdac.n1)=0.5
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e10
 .control
 set num_threads=1
 save v(xcore.outa) v(xcore.rsta) v(hia) v(loa) v(vin) v(vdd) v(half)
-tran 50p 205n 0 50p
-meas tran vout find v(xcore.outa) at=204n
-meas tran supply find v(vdd) at=204n
-meas tran sampled when v(xcore.rsta)=v(half) fall=1 from=155n to=165n
+tran 50p 255n 0 50p
+meas tran vout find v(xcore.outa) at=254n
+meas tran supply find v(vdd) at=254n
+meas tran sampled when v(xcore.rsta)=v(half) fall=1 from=205n to=215n
 meas tran vsampled find v(vin) at=sampled
-meas tran hi find v(hia) at=204n
-meas tran lo find v(loa) at=204n
+meas tran hi find v(hia) at=254n
+meas tran lo find v(loa) at=254n
 let vr = 0.25
 if lo > supply / 2
   let vr = 0.5

@@ -29,15 +29,15 @@ csync sync 0 10f
 * help the operating point past floating capacitor nodes
 .nodeset v(xadc.xcore.vxa)=0.5 v(xadc.xcore.vxb)=0.5 v(xadc.xcore.outa)=0.5 v(xadc.xcore.outb)=0.5
 + v(xadc.xcore.xa.xmdac.n1)=0.5 v(xadc.xcore.xb.xmdac.n1)=0.5
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e10
 .control
 set num_threads=1
 save v(vdd) i(vammeter) v(valid)
-tran 50p 606n 0 50p
+tran 50p 656n 0 50p
 * the first conversion after reset, h0 to h0; the 10 uA bias pin current is counted at vdd too
 let supply = v(vdd) * i(vammeter)
-meas tran core avg supply from=105n to=605n
-meas tran rail find v(vdd) at=600n
+meas tran core avg supply from=155n to=655n
+meas tran rail find v(vdd) at=650n
 let total = 1e6 * (core + 10e-6 * rail)
 echo "power_uw = $&total"
 .endc

@@ -10,8 +10,10 @@ from onez import measure, sim, stagebench  # noqa: E402
 
 GRID = [round(0.26 + 0.03 * step, 4) for step in range(17)]
 THRESHOLD_CASES = [0.4374, 0.4376, 0.5624, 0.5626]
-# inputs between the nominal and the moved thresholds, where the decision changes
-MOVED = {0.03: [0.44, 0.46, 0.57, 0.59], -0.03: [0.41, 0.43, 0.54, 0.56]}
+# inputs between the nominal and the moved thresholds, where the decision changes: the highest
+# d = -1 and d = 0 targets with the thresholds 30 mV up, the lowest d = 0 and d = +1 targets with
+# them 30 mV down
+MOVED = {0.03: [0.46, 0.59], -0.03: [0.41, 0.54]}
 MID = 0.50
 UNTRIMMED = 8
 

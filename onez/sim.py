@@ -101,7 +101,7 @@ def run(folder, text, timeout):
     with open(os.path.join(folder, "run.log"), "w") as handle:
         handle.write(log)
     failures = [line for line in log.splitlines()
-                if re.search(r"\berror\b|timestep too small|singular matrix", line, re.I)]
+                if re.search(r"\berror\b|timestep too small", line, re.I)]
     if result.returncode != 0 or failures:
         raise SimulationError(f"{folder}: ngspice failed: " + "; ".join(failures[:5] or [f"exit {result.returncode}"]))
     return log

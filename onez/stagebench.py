@@ -5,29 +5,35 @@ import os
 from onez import measure, sim
 
 FIXTURE = os.path.join(sim.ROOT, "benches", "core_fixture.sp")
-FIRST_CYCLE_NS = 105.0
+FIRST_CYCLE_NS = 155.0
 CYCLE_NS = 100.0
 MAX_STEP_PS = 50
-# the summing nodes, bottom plates and outputs float at dc, and one transfer window is open there
+# the clock and p0 are high at dc, so no transfer window is open there, but b's summing node and
+# c1 bottom plate float
 NODESET = ("* help the operating point past floating capacitor nodes\n"
            ".nodeset v({0}.vxa)=0.5 v({0}.vxb)=0.5 v({0}.outa)=0.5 v({0}.outb)=0.5 "
            "v({0}.xa.xmdac.n1)=0.5 v({0}.xb.xmdac.n1)=0.5")
+# rshunt (10 gohm from every node) lets the operating point converge at ss_cold, where it ran into
+# nan without it; on a 1 pF node it is a 10 ms time constant
+OPTIONS = ".option method=gear reltol=1e-4 rshunt=1e10"
 CORE = ("xcore clk p0 vin vrefp vcm vcmx vrefn vthp vthn vzc vpre_hi vpre_lo ibias t3 t2 t1 t0 "
         "hia loa hib lob vdd 0 onez_core")
 
 
 def body(vdd, levels, code, thp_shift=0.0, thn_shift=0.0):
-    """Deck body: b transfers, then a transfers; then for each level a samples vin in h0 and
-    forms its residue in h1. From the first h0 on, b only carries vin to a."""
+    """Deck body: a transfers what it tracked at dc, b transfers, a transfers; then for each
+    level a samples vin in h0 and forms its residue in h1. From the first h0 on, b only carries
+    vin to a."""
     with open(FIXTURE) as handle:
         fixture = handle.read()
     lines = [f".param code={code} thp_shift={thp_shift} thn_shift={thn_shift}", fixture]
 
     vin = [f"0 {levels[0]}"]
     for index, level in enumerate(levels[1:], start=1):
-        moved = FIRST_CYCLE_NS + CYCLE_NS * index - 45
+        moved = FIRST_CYCLE_NS + CYCLE_NS * index - 40
         vin += [f"{moved}n {levels[index - 1]}", f"{moved + 1}n {level}"]
-    p0 = ["0 0", f"{FIRST_CYCLE_NS + 0.3}n 0", f"{FIRST_CYCLE_NS + 0.4}n {vdd}"]
+    p0 = [f"0 {vdd}", f"{FIRST_CYCLE_NS - 99.7}n {vdd}", f"{FIRST_CYCLE_NS - 99.6}n 0",
+          f"{FIRST_CYCLE_NS + 0.3}n 0", f"{FIRST_CYCLE_NS + 0.4}n {vdd}"]
     lines.append("vvin vin_s 0 pwl(" + " ".join(vin) + ")")
     lines.append("vp0 p0_s 0 pwl(" + " ".join(p0) + ")")
     lines.append("xp0 p0 p0_s vdd_s 0 sg13g2_buf_2")
@@ -35,7 +41,7 @@ def body(vdd, levels, code, thp_shift=0.0, thn_shift=0.0):
     lines.append(NODESET.format("xcore"))
 
     stop = FIRST_CYCLE_NS + CYCLE_NS * len(levels)
-    lines += [".option method=gear reltol=1e-4", ".control", "set num_threads=1",
+    lines += [OPTIONS, ".control", "set num_threads=1",
               "save v(xcore.outa) v(xcore.vxa) v(hia) v(loa) v(xcore.xfa) v(xcore.ena) v(xcore.rsta) v(vin)",
               f"tran {MAX_STEP_PS}p {stop}n 0 {MAX_STEP_PS}p"]
     half = vdd / 2

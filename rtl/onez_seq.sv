@@ -31,11 +31,12 @@ module onez_seq (
 
   assign phase_next = (phase == 3'd4) ? 3'd0 : phase + 3'd1;
 
-  // a decides after each falling edge, so its bits are settled at the next rising edge
+  // a decides after each falling edge, so its bits are settled at the next rising edge.
+  // in reset p0 is high, so a tracks vin and b never transfers
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       phase <= 3'd4;
-      p0 <= 1'b0;
+      p0 <= 1'b1;
       acc <= '0;
       have_first <= 1'b0;
     end else begin
