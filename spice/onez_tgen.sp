@@ -20,7 +20,7 @@ xde p e vdd vss onez_tgen_rc rl=22u $ preset settles to 0.1 mV before the arm re
 xdf1 f1 e vdd vss sg13g2_dlygate4sd3_1
 xdf f f1 vdd vss sg13g2_dlygate4sd1_1
 xdg1 g1 f vdd vss sg13g2_dlygate4sd3_1
-xdg g g1 vdd vss sg13g2_dlygate4sd1_1
+xdg g g1 vdd vss sg13g2_dlygate4sd3_1 $ 0.5 ns between the preset switch opening and the current at ff_hot
 xpn pn p vdd vss sg13g2_inv_1
 xp0n p0n p0 vdd vss sg13g2_inv_1
 

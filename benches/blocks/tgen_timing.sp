@@ -36,6 +36,7 @@ let r4 = b_preset - tr
 let r5 = b_preset_end - tr
 let r6 = b_arm_end - tr
 let r7 = b_xfer - tr
+let gap = b_xfer - b_preset_end
 let r8 = a_trk_close - tr
 let r9 = a_ref_open - tr
 let f1 = a_rst_open - tf
@@ -43,7 +44,7 @@ let f2 = a_trk_open - tf
 let f3 = a_strobe - tf
 let f4 = a_preset - tf
 let f7 = a_xfer - tf
-echo "rise edge: rst $&r1 strobe $&r3 trk $&r2 preset $&r4 preset_end $&r5 arm_end $&r6 xfer $&r7 other_trk $&r8 other_ref_open $&r9"
+echo "rise edge: rst $&r1 strobe $&r3 trk $&r2 preset $&r4 preset_end $&r5 arm_end $&r6 xfer $&r7 other_trk $&r8 other_ref_open $&r9 preset_to_xfer $&gap"
 echo "fall edge: rst $&f1 trk $&f2 strobe $&f3 preset $&f4 xfer $&f7"
 .endc
 .end

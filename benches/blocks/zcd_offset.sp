@@ -1,4 +1,6 @@
 zcd static offset
+* offset sigma: run once per seed (1 to 20) with mos_tt_mismatch in place of mos_tt
+* and .option seed=N, because the seed cannot change inside one ngspice run
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
