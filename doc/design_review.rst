@@ -112,7 +112,9 @@ the table says so.
      - high
      - The summing-node reset has its own pin ``vcmx`` and wire. Each reference may have at most
        50 ohm of source impedance, and both benches drive every reference through 50 ohm and a
-       shared 5 ohm wire.
+       shared 5 ohm wire. With the reset moved onto the ``vcm`` wire, four stage inputs at tt
+       (0.41 to 0.59 V) gave D = 0 residues 3.3 mV below the D = +-1 ones; with ``vcmx`` they
+       agree within 0.3 mV (stage body at 198097b).
      - ``stage`` residue, which mixes D = 0 and D = +-1 inputs
    * - 18
      - Swapped or stuck decision wires give codes on a falling or flat line, which the endpoint fit

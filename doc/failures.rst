@@ -44,4 +44,29 @@ current range. The second used two input pairs with steered drains and an invert
 It reached 1.4 ns at tt and 1.9 ns at ss_cold, but its offset sigma rose to 2.5 mV because of a
 mirror stage after a preamp gain of 3. Switching a pair's tail off instead of steering its drains
 moved the released summing node by 12 mV, and half-size dummy switches at the select made the
-disturbance worse (6 mV).
+disturbance worse (6 mV). A third cut with a gain-6 preamp and a current-comparison back end reached
+1.17 mV but 2.1 to 2.5 ns, and did not trip at ff_hot. Resizing the second cut bought offset only with
+delay (1.29 mV at 2.05 ns, 0.91 mV at 3.0 ns), because the stage-2 gates load the preamp outputs.
+The second cut stays in place, and the stage offset sigma is listed as unmet.
+
+Operating point at ss_cold
+--------------------------
+With the clock low at dc, MDAC A's transfer window was open in the operating point, so its output and
+summing node floated with the current source driving them, and the solver ended in nan at ss_cold.
+The benches now hold the clock and ``p0`` high at dc (the logic resets ``p0`` high too, so A tracks
+``vin`` and no transfer window is open), give nodesets to the floating summing nodes and bottom
+plates, and add ``rshunt=1e10``.
+
+Input history at ss_cold
+------------------------
+At ss_cold a level converted after the far end of the range reads about 2 LSB off, and the endpoint
+INL is 3.4 LSB. MDAC A tracks ``vin`` through 5 kohm into about 1.4 pF for 45 ns, 6.2 time
+constants, so 0.2% of the step from its previous state remains. Closing h9's transfer early and
+tracking ``vin`` from h9, which the plan keeps in reserve, is the fix; it is not built yet.
+
+Simulation cost
+---------------
+The analog core is about 580 PSP transistors, and with a 10 ps maximum step a 100 ns cycle took
+about 140 s of CPU. A 50 ps step cut that by 2.7 and moved the residue of two inputs by 0.12 mV at most,
+and 100 ps by 3.8 with 0.04 mV; 200 ps moved it by 6 mV. The stage benches use 50 ps and whole
+conversions 100 ps, and the stage bench measures one residue a clock period.

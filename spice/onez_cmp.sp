@@ -4,7 +4,7 @@ xclkb clkb clk vdd vss sg13g2_inv_2
 
 * input pair and tail
 xtail tail clkb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 $ keeps the tail within 10 mV of vdd while the pair integrates
-xin1 d1 inp tail vdd sg13_lv_pmos w=8u l=0.13u ng=4 $ pmos pair for 0.4 to 0.6 V inputs at 1.08 V; 1.04 um^2 for an offset sigma near 6 mV
+xin1 d1 inp tail vdd sg13_lv_pmos w=8u l=0.13u ng=4 $ pmos pair for 0.4 to 0.6 V inputs at 1.08 V; 1.04 um^2 for 3 mV of pair offset sigma
 xin2 d2 inn tail vdd sg13_lv_pmos w=8u l=0.13u ng=4
 
 * regeneration

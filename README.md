@@ -8,19 +8,18 @@ a 4-bit trim of the charging current cancels the remaining overshoot. The supply
 `sg13_lv` devices, over 0 to 85 C.
 
 ```
-                 vin (5 kohm source)
-                  |
-                  | xs (h0 only)
-          +-------+--------+                      +----------------+
-  outb -->| MDAC A         |-- outa ------------->| MDAC B         |-- outb --> (to A)
-          | C1, C2 0.5 pF  |                      | C1, C2 0.5 pF  |
-          | bootstrapped   |<-- isrc A            | bootstrapped   |<-- isrc B
-          | switches       |    (50-130 uA, trim) | switches       |    (50-130 uA, trim)
-          +---+------------+                      +---+------------+
-              | vxa                                   | vxb
-              +------------> onez_zcd <---------------+   (steers the current off)
-  sub-ADC A (2 StrongARM) reads outb       sub-ADC B (2 StrongARM) reads outa
-  onez_tgen: phases from clk               onez_seq: sequencing and 1.5-bit correction
+ vin --5 kohm--> xs (h0) --+
+                           |
+      +--------------------+ outb                outa
+      |    +------------------+       +------------------+
+      +--->| MDAC A           |------>| MDAC B           |----+
+           | isrc A, sadc A   |       | isrc B, sadc B   |    |
+           +--------+---------+       +---------+--------+    |
+                    | vxa                       | vxb         |
+                    +--------> onez_zcd <-------+             |
+      ^                        (trip steers the current off)  |
+      +-------------------------------------------------------+
+ onez_tgen: phases from clk       onez_seq: sequencing, 1.5-bit correction
 ```
 
 ## Results
@@ -28,7 +27,24 @@ a 4-bit trim of the charging current cancels the remaining overshoot. The supply
 Every figure below is from the schematic with estimated wire loads; no block is drawn yet. The run
 that made each figure is named beside it.
 
-RESULTS_TABLE
+| Figure | Limit | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|---|
+| `convert.inl_lsb` (rows convert, convert_typical) | at most 3 LSB | CONVTT | 3.4 (missed) | 1.2 | `signoff sim convert`, tt at 198097b, ss_cold and ff_hot at ef72462 |
+| `convert.end_error_lsb` (project goal) | at most 12 LSB | ENDTT | 3 | 1 | as above |
+| `convert.trim_code` | | TRIMTT | 2 | 12 | as above |
+| `stage.transfer_ns` (settle) | at most 20 ns | 12.2 | 16.9 | 9.0 | `signoff sim stage`, tt at 198097b, ss_cold and ff_hot at 8c3f4d3 |
+| `stage.offset_mv` (offset) | within +-2 mV | -0.40 | 0.95 | 0.42 | as above |
+| `stage.offset_untrimmed_mv` (printed) | | 4.96 | 13.06 | -6.62 | as above |
+| `stage.residue_error_mv` (residue) | at most 1 mV | 0.29 | 0.90 | 0.89 | as above |
+| `stage.trim_code` | | 5 | 2 | 12 | as above |
+| `offset_mc.offset_mv`, sigma of 20 samples (offset_sigma) | at most 2 mV | about 2.5 (missed) | | | `signoff sim offset_mc --samples 20` at ba56789, 19 of 20 samples (one operating point failed before the nodesets) |
+| `power.power_uw` (power) | at most 480 uW | 425 | | | `signoff sim power` at 198097b |
+| `noise.input_noise_uv` (stretch, an estimate from `.noise`) | 150 uV | 332 (missed) | | | `signoff sim noise` at ba56789 |
+
+Rows of the behavioural model, its agreement with the transistors and the logic's bench, reset
+test and flow are not built yet, and stand in `signoff/pending` with the undrawn cells and the
+faults still to be written. The crossings run outside CI (slow and cold, fast and hot at low
+supply, passives against transistors) has not been run.
 
 ## Use
 
@@ -95,7 +111,24 @@ at each corner are printed by `benches/blocks/tgen_timing.sp`.
 
 ## Benches
 
-BENCH_TABLE
+| Bench | Kind | Rows | What it does | CPU at tt |
+|---|---|---|---|---|
+| `stage` | command (`benches/stage.py`) | settle, offset, offset_untrimmed, residue | the whole analog core with no logic; MDAC A runs after a transfer of B. Trim search (end codes at 0.5 V, then the two codes around the crossing), then 17 inputs from 0.26 to 0.74 V at code 8 and at the found code, 0.1 mV either side of each threshold, and with `vthp` and `vthn` moved by 30 mV | 31 min |
+| `offset_mc` | deck | offset_sigma | one residue at 0.5 V, code 8, 20 fixed-seed mismatch samples | OFFSETCPU |
+| `noise` | deck | noise (stretch) | `.noise` of the detector at its trip point, referred to its input | 3 s |
+| `convert` | command (`benches/convert.py`) | convert, convert_typical | trim search, then 16 levels from 0.26 to 0.74 V in alternating order, as four processes of four back-to-back conversions, with `onez_seq` in Icarus through `d_cosim` | CONVCPU |
+| `power` | deck | power | the first conversion after reset, with `onez_seq` synthesized by Yosys onto kit cells (`build/onez_seq_syn.sp`) | 17.5 min |
+
+CPU times are whole-process figures of `signoff sim BENCH --corner tt`, one run each, at 198097b;
+the stage and convert benches spread it over four ngspice processes. Every reference reaches the
+core through 50 ohm and a shared 5 ohm wire, `vin` through 5 kohm, the clock and trim pins through
+kit buffers, and `ibias` as a 10 uA source. A transient uses a maximum step of 50 ps in the stage
+benches and 100 ps in whole conversions; at tt, 10 ps moved the residue of two inputs by at most
+0.12 mV against 50 ps and 0.04 mV against 100 ps. `benches/blocks/junction_op.sp` shows that the
+kit computes junction areas when none are given (0.41 fF of source junction on a 1 um device).
+
+The planted fault `tests/cases/c2_size.patch` draws C2 at 0.45 pF, which gives a residue error of
+up to 20 mV next to the thresholds, and the stage bench must fail its residue row with it.
 
 ## Repository
 
