@@ -11,7 +11,7 @@ from onez import measure, sim, stagebench  # noqa: E402
 LEVELS = [round(0.26 + 0.032 * step, 4) for step in range(16)]
 PROCESSES = 4
 CONVERSION_NS = 500.0
-FIRST_EDGE_NS = 155.0
+FIRST_EDGE_NS = 55.0
 MAX_STEP_PS = 100
 VVP = os.path.join(sim.ROOT, "build", "onez_seq.vvp")
 COSIM = os.path.join(sim.ROOT, "benches", "onez_seq_cosim.sp")
@@ -42,7 +42,7 @@ def body(vdd, levels, code, cosim):
         moved = FIRST_EDGE_NS + CONVERSION_NS * (index - 1) + 60
         vin += [f"{moved}n {levels[index - 1]}", f"{moved + 1}n {levels[index]}"]
     lines.append("vvin vin_s 0 pwl(" + " ".join(vin) + ")")
-    lines.append(f"vrst rst_s 0 pwl(0 0 80n 0 80.1n {vdd})")
+    lines.append(f"vrst rst_s 0 pwl(0 0 30n 0 30.1n {vdd})")
     lines.append("xrst rst_n rst_s vdd_s 0 sg13g2_buf_1")
     lines.append(ADC)
     lines.append(stagebench.NODESET.format("xadc.xcore"))
@@ -73,7 +73,7 @@ def main():
             cosim = handle.read().replace("@VVP@", VVP)
 
         # trim search on the stage, as in the stage bench
-        code, _ = stagebench.trim_search(site)
+        code, _ = stagebench.trim_search(site, max_step_ps=MAX_STEP_PS)
 
         # four processes of four back-to-back conversions
         order = alternating(LEVELS)

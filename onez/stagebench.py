@@ -20,7 +20,7 @@ CORE = ("xcore clk p0 vin vrefp vcm vcmx vrefn vthp vthn vzc vpre_hi vpre_lo ibi
         "hia loa hib lob vdd 0 onez_core")
 
 
-def body(vdd, levels, code, thp_shift=0.0, thn_shift=0.0):
+def body(vdd, levels, code, thp_shift=0.0, thn_shift=0.0, max_step_ps=MAX_STEP_PS):
     """Deck body: a transfers what it tracked at dc, b transfers, a transfers; then for each
     level a samples vin in h0 and forms its residue in h1. From the first h0 on, b only carries
     vin to a."""
@@ -43,7 +43,7 @@ def body(vdd, levels, code, thp_shift=0.0, thn_shift=0.0):
     stop = FIRST_CYCLE_NS + CYCLE_NS * len(levels)
     lines += [OPTIONS, ".control", "set num_threads=1",
               "save v(xcore.outa) v(xcore.vxa) v(hia) v(loa) v(xcore.xfa) v(xcore.ena) v(xcore.rsta) v(vin)",
-              f"tran {MAX_STEP_PS}p {stop}n 0 {MAX_STEP_PS}p"]
+              f"tran {max_step_ps}p {stop}n 0 {max_step_ps}p"]
     half = vdd / 2
     for index, level in enumerate(levels):
         h1 = FIRST_CYCLE_NS + CYCLE_NS * index + 50
@@ -65,12 +65,13 @@ def body(vdd, levels, code, thp_shift=0.0, thn_shift=0.0):
     return "\n".join(lines) + "\n"
 
 
-def runs(site, tag, jobs, timeout=3600):
+def runs(site, tag, jobs, timeout=3600, max_step_ps=MAX_STEP_PS):
     """jobs: list of (levels, code, thp_shift, thn_shift); returns (job, rows) pairs."""
     decks = []
     for index, (levels, code, thp, thn) in enumerate(jobs):
         folder = os.path.join(site["folder"], f"{tag}{index}")
-        text = sim.deck(site, f"onez stage {tag}{index}", body(site["vdd"], levels, code, thp, thn))
+        text = sim.deck(site, f"onez stage {tag}{index}",
+                        body(site["vdd"], levels, code, thp, thn, max_step_ps))
         decks.append((folder, text))
     logs = sim.run_all(decks, timeout)
     results = []
@@ -90,13 +91,14 @@ def split(levels, parts):
     return [levels[start:start + size] for start in range(0, len(levels), size)]
 
 
-def trim_search(site, level=0.5):
+def trim_search(site, level=0.5, max_step_ps=MAX_STEP_PS):
     """Offset at one input for the end codes, then for the two codes around the zero crossing
     that they bracket; four runs at most."""
     offsets = {}
     for tag, codes in (("trim_a", [0, 15]), ("trim_b", None)):
         trial = codes if codes is not None else measure.next_trims(offsets, count=2)
-        for (_, code, _, _), rows in runs(site, tag, [([level], code, 0.0, 0.0) for code in trial]):
+        jobs = [([level], code, 0.0, 0.0) for code in trial]
+        for (_, code, _, _), rows in runs(site, tag, jobs, max_step_ps=max_step_ps):
             errors = measure.residue_errors([(row["vin"], row["vout"], row["decision"]) for row in rows])
             offsets[code] = measure.stage_offset_mv(errors)
     return measure.best_trim(offsets), offsets
