@@ -11,7 +11,7 @@ from onez import measure, sim, stagebench  # noqa: E402
 LEVELS = [round(0.26 + 0.032 * step, 4) for step in range(16)]
 PROCESSES = 4
 CONVERSION_NS = 500.0
-FIRST_EDGE_NS = 55.0
+FIRST_EDGE_NS = 155.0
 MAX_STEP_PS = 100
 VVP = os.path.join(sim.ROOT, "build", "onez_seq.vvp")
 COSIM = os.path.join(sim.ROOT, "benches", "onez_seq_cosim.sp")
@@ -42,12 +42,13 @@ def body(vdd, levels, code, cosim):
         moved = FIRST_EDGE_NS + CONVERSION_NS * (index - 1) + 60
         vin += [f"{moved}n {levels[index - 1]}", f"{moved + 1}n {levels[index]}"]
     lines.append("vvin vin_s 0 pwl(" + " ".join(vin) + ")")
-    lines.append(f"vrst rst_s 0 pwl(0 0 30n 0 30.1n {vdd})")
+    # the reset must span a rising edge, because the registers see it only at an edge in simulation
+    lines.append(f"vrst rst_s 0 pwl(0 0 80n 0 80.1n {vdd})")
     lines.append("xrst rst_n rst_s vdd_s 0 sg13g2_buf_1")
     lines.append(ADC)
     lines.append(stagebench.NODESET.format("xadc.xcore"))
 
-    stop = FIRST_EDGE_NS + CONVERSION_NS * len(levels) + 80
+    stop = FIRST_EDGE_NS + CONVERSION_NS * len(levels) + 75
     bits = " ".join(f"v(dout{bit})" for bit in range(10))
     lines += [stagebench.OPTIONS, ".control", "set num_threads=1",
               f"save v(valid) v(vin) {bits}", f"tran {MAX_STEP_PS}p {stop}n 0 {MAX_STEP_PS}p"]
@@ -72,8 +73,8 @@ def main():
         with open(COSIM) as handle:
             cosim = handle.read().replace("@VVP@", VVP)
 
-        # trim search on the stage, as in the stage bench
-        code, _ = stagebench.trim_search(site, max_step_ps=MAX_STEP_PS)
+        # trim search on the stage: the end codes, then the code nearest the crossing
+        code, _ = stagebench.trim_search(site, max_step_ps=MAX_STEP_PS, second_round=1)
 
         # four processes of four back-to-back conversions
         order = alternating(LEVELS)

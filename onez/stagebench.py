@@ -1,4 +1,4 @@
-"""Closed-loop runs of MDAC A in the whole analog core, one residue per 200 ns cycle."""
+"""Closed-loop runs of MDAC A in the whole analog core, one residue per clock period."""
 
 import os
 
@@ -91,12 +91,12 @@ def split(levels, parts):
     return [levels[start:start + size] for start in range(0, len(levels), size)]
 
 
-def trim_search(site, level=0.5, max_step_ps=MAX_STEP_PS):
-    """Offset at one input for the end codes, then for the two codes around the zero crossing
-    that they bracket; four runs at most."""
+def trim_search(site, level=0.5, max_step_ps=MAX_STEP_PS, second_round=2):
+    """Offset at one input for the end codes, then for the codes nearest the zero crossing
+    that they bracket; 2 + second_round runs in all."""
     offsets = {}
     for tag, codes in (("trim_a", [0, 15]), ("trim_b", None)):
-        trial = codes if codes is not None else measure.next_trims(offsets, count=2)
+        trial = codes if codes is not None else measure.next_trims(offsets, count=second_round)
         jobs = [([level], code, 0.0, 0.0) for code in trial]
         for (_, code, _, _), rows in runs(site, tag, jobs, max_step_ps=max_step_ps):
             errors = measure.residue_errors([(row["vin"], row["vout"], row["decision"]) for row in rows])
