@@ -73,8 +73,8 @@ def main():
         with open(COSIM) as handle:
             cosim = handle.read().replace("@VVP@", VVP)
 
-        # trim search on the stage: the end codes, then the code nearest the crossing
-        code, _ = stagebench.trim_search(site, max_step_ps=MAX_STEP_PS, second_round=1)
+        # trim from the stage offsets at the end codes, interpolated
+        code, _ = stagebench.trim_estimate(site, max_step_ps=MAX_STEP_PS)
 
         # four processes of four back-to-back conversions
         order = alternating(LEVELS)

@@ -56,7 +56,8 @@ the table says so.
      - 16 levels at a 10 ps step cost 77 to 102 CPU minutes a corner
      - high
      - Four processes for every long bench, a maximum step of 50 ps for the stage and 100 ps for whole
-       conversions, two-round trim searches of four runs, and ``minutes`` on each long bench.
+       conversions, trim searches of four runs (two in the convert bench), and ``minutes`` on each
+       long bench.
      - CPU time of each bench, in the README
    * - 8
      - A true sigma of 1.6 mV exceeds 2 mV in one run in ten of 20 samples

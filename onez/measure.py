@@ -77,6 +77,15 @@ def next_trims(offsets, count=4):
     return sorted(sorted(untried, key=lambda code: (abs(code - crossing), code))[:count])
 
 
+def estimated_trim(offsets):
+    """Code nearest the zero crossing of the offsets by linear interpolation, or the best
+    simulated code where they do not bracket zero."""
+    low, high = min(offsets), max(offsets)
+    if (offsets[low] > 0) == (offsets[high] > 0):
+        return best_trim(offsets)
+    return next_trims(offsets, count=1)[0]
+
+
 def ideal_code(vin):
     return math.floor((vin - VREFN) / (VREFP - VREFN) * CODES)
 

@@ -91,14 +91,24 @@ def split(levels, parts):
     return [levels[start:start + size] for start in range(0, len(levels), size)]
 
 
-def trim_search(site, level=0.5, max_step_ps=MAX_STEP_PS, second_round=2):
-    """Offset at one input for the end codes, then for the codes nearest the zero crossing
-    that they bracket; 2 + second_round runs in all."""
+def trim_search(site, level=0.5, max_step_ps=MAX_STEP_PS):
+    """Offset at one input for the end codes, then for the two codes nearest the zero crossing
+    that they bracket; four runs in all."""
     offsets = {}
     for tag, codes in (("trim_a", [0, 15]), ("trim_b", None)):
-        trial = codes if codes is not None else measure.next_trims(offsets, count=second_round)
+        trial = codes if codes is not None else measure.next_trims(offsets, count=2)
         jobs = [([level], code, 0.0, 0.0) for code in trial]
         for (_, code, _, _), rows in runs(site, tag, jobs, max_step_ps=max_step_ps):
             errors = measure.residue_errors([(row["vin"], row["vout"], row["decision"]) for row in rows])
             offsets[code] = measure.stage_offset_mv(errors)
     return measure.best_trim(offsets), offsets
+
+
+def trim_estimate(site, level=0.5, max_step_ps=MAX_STEP_PS):
+    """Offsets at the end codes only, and the code that their line crosses zero at."""
+    offsets = {}
+    jobs = [([level], code, 0.0, 0.0) for code in (0, 15)]
+    for (_, code, _, _), rows in runs(site, "trim", jobs, max_step_ps=max_step_ps):
+        errors = measure.residue_errors([(row["vin"], row["vout"], row["decision"]) for row in rows])
+        offsets[code] = measure.stage_offset_mv(errors)
+    return measure.estimated_trim(offsets), offsets

@@ -75,6 +75,13 @@ class Trim(unittest.TestCase):
         self.assertEqual(measure.next_trims({0: -9.925, 15: 16.796}, count=2), [5, 6])
         self.assertEqual(measure.next_trims({0: 16.796, 15: -9.925}, count=2), [9, 10])
 
+    def test_estimate_from_the_end_codes(self):
+        self.assertEqual(measure.estimated_trim({0: -9.925, 15: 16.796}), 6)
+        self.assertEqual(measure.estimated_trim({0: 16.796, 15: -9.925}), 9)
+        # no crossing: the end code nearer zero
+        self.assertEqual(measure.estimated_trim({0: 2.0, 15: 20.0}), 0)
+        self.assertEqual(measure.estimated_trim({0: -20.0, 15: -2.0}), 15)
+
     def test_bad_points_fail(self):
         with self.assertRaises(ValueError):
             measure.best_trim({})

@@ -29,9 +29,9 @@ that made each figure is named beside it.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| `convert.inl_lsb` (rows convert, convert_typical) | at most 3 LSB | CONVTT | 3.4 (missed) | 1.2 | `signoff sim convert`, tt at 198097b, ss_cold and ff_hot at ef72462 |
-| `convert.end_error_lsb` (project goal) | at most 12 LSB | ENDTT | 3 | 1 | as above |
-| `convert.trim_code` | | TRIMTT | 2 | 12 | as above |
+| `convert.inl_lsb` (rows convert, convert_typical) | at most 3 LSB | 1.6 | 3.4 (missed) | 1.2 | `signoff sim convert`, tt and ss_cold at 9019e3c, ff_hot at ef72462 |
+| `convert.end_error_lsb` (project goal) | at most 12 LSB | 5 | 3 | 1 | as above |
+| `convert.trim_code` | | 5 | 2 | 12 | as above |
 | `stage.transfer_ns` (settle) | at most 20 ns | 12.2 | 16.9 | 9.0 | `signoff sim stage`, tt at 198097b, ss_cold and ff_hot at 8c3f4d3 |
 | `stage.offset_mv` (offset) | within +-2 mV | -0.40 | 0.95 | 0.42 | as above |
 | `stage.offset_untrimmed_mv` (printed) | | 4.96 | 13.06 | -6.62 | as above |
@@ -114,13 +114,15 @@ at each corner are printed by `benches/blocks/tgen_timing.sp`.
 | Bench | Kind | Rows | What it does | CPU at tt |
 |---|---|---|---|---|
 | `stage` | command (`benches/stage.py`) | settle, offset, offset_untrimmed, residue | the whole analog core with no logic; MDAC A runs after a transfer of B. Trim search (end codes at 0.5 V, then the two codes around the crossing), then 17 inputs from 0.26 to 0.74 V at code 8 and at the found code, 0.1 mV either side of each threshold, and with `vthp` and `vthn` moved by 30 mV | 31 min |
-| `offset_mc` | deck | offset_sigma | one residue at 0.5 V, code 8, 20 fixed-seed mismatch samples | OFFSETCPU |
+| `offset_mc` | deck | offset_sigma | one residue at 0.5 V, code 8, 20 fixed-seed mismatch samples | about 30 min |
 | `noise` | deck | noise (stretch) | `.noise` of the detector at its trip point, referred to its input | 3 s |
-| `convert` | command (`benches/convert.py`) | convert, convert_typical | trim search, then 16 levels from 0.26 to 0.74 V in alternating order, as four processes of four back-to-back conversions, with `onez_seq` in Icarus through `d_cosim` | CONVCPU |
+| `convert` | command (`benches/convert.py`) | convert, convert_typical | trim from the stage offsets at codes 0 and 15, interpolated, then 16 levels from 0.26 to 0.74 V in alternating order, as four processes of four back-to-back conversions, with `onez_seq` in Icarus through `d_cosim` | 60.5 min |
 | `power` | deck | power | the first conversion after reset, with `onez_seq` synthesized by Yosys onto kit cells (`build/onez_seq_syn.sp`) | 17.5 min |
 
-CPU times are whole-process figures of `signoff sim BENCH --corner tt`, one run each, at 198097b;
-the stage and convert benches spread it over four ngspice processes. Every reference reaches the
+CPU times are whole-process figures of `signoff sim BENCH --corner tt`, one run each (stage and
+power at 198097b, convert at 9019e3c with a trim search of three runs, offset_mc at ba56789); the
+stage and convert benches spread it over four ngspice processes. The convert bench now estimates
+the trim from two runs, which saves about 1.5 of its 60.5 minutes. Every reference reaches the
 core through 50 ohm and a shared 5 ohm wire, `vin` through 5 kohm, the clock and trim pins through
 kit buffers, and `ibias` as a 10 uA source. A transient uses a maximum step of 50 ps in the stage
 benches and 100 ps in whole conversions; at tt, 10 ps moved the residue of two inputs by at most
