@@ -22,7 +22,9 @@ xcore clk p0 vin vrefp vcm vcmx vrefn vthp vthn vzc vpre_hi vpre_lo ibias t3 t2 
 .control
 set num_threads=1
 save v(xcore.outa) v(xcore.rsta) v(hia) v(loa) v(vin) v(vdd) v(half)
-tran 50p 255n 0 50p
+* 100 ps steps: at tt this moves the residue by 0.07 mV against 50 ps, the same in every sample,
+* and a sample costs 53 s of cpu in place of 68 s
+tran 100p 255n 0 100p
 meas tran vout find v(xcore.outa) at=254n
 meas tran supply find v(vdd) at=254n
 meas tran sampled when v(xcore.rsta)=v(half) fall=1 from=205n to=215n

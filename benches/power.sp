@@ -33,7 +33,8 @@ csync sync 0 10f
 .control
 set num_threads=1
 save v(vdd) i(vammeter) v(valid)
-tran 50p 656n 0 50p
+* 100 ps steps: the average is a charge integral, which the step length barely moves
+tran 100p 656n 0 100p
 * the first conversion after reset, h0 to h0; the 10 uA bias pin current is counted at vdd too
 let supply = v(vdd) * i(vammeter)
 meas tran core avg supply from=155n to=655n

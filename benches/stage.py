@@ -1,5 +1,9 @@
 #!/usr/bin/env python3
-"""Stage bench: trim search, then the residue of MDAC A over the input range."""
+"""Stage bench: trim search, then the residue of MDAC A over the input range.
+
+The trim search runs codes 0, 8 and 15 at mid input side by side; code 8 there is the stage
+before trim. The grid, the threshold cases and the moved thresholds then run at the found code,
+in five runs of at most seven levels, four at a time."""
 
 import os
 import sys
@@ -22,14 +26,13 @@ def main():
     try:
         site = sim.corner()
 
-        code, offsets = stagebench.trim_search(site, MID)
+        code, offsets = stagebench.trim_search(site, MID, (0, UNTRIMMED, 15))
         for trial in sorted(offsets):
             print(f"trim {trial}: offset {offsets[trial]:+.3f} mV")
 
-        # residues at code 8, at the found code, and with the thresholds moved
+        # residues at the found code, and with the thresholds moved
         groups = {
-            "untrimmed": [(part, UNTRIMMED, 0.0, 0.0) for part in stagebench.split(GRID, 4)],
-            "trimmed": [(part, code, 0.0, 0.0) for part in stagebench.split(GRID + THRESHOLD_CASES, 2)],
+            "trimmed": [(part, code, 0.0, 0.0) for part in stagebench.split(GRID + THRESHOLD_CASES, 3)],
             "moved": [(levels, code, shift, shift) for shift, levels in MOVED.items()],
         }
         jobs = [job for group in groups.values() for job in group]
@@ -48,12 +51,11 @@ def main():
                           f"vout {row['vout']:.5f} vx {row['vx']:.5f} transfer {row['transfer']:.2f} ns")
             position += len(group)
 
-        untrimmed = measure.residue_errors([sample for _, sample in samples["untrimmed"]])
         grid = measure.residue_errors([sample for level, sample in samples["trimmed"] if level in GRID])
         every = measure.residue_errors([sample for _, sample in samples["trimmed"] + samples["moved"]])
         figures = {
             "trim_code": code,
-            "offset_untrimmed_mv": measure.stage_offset_mv(untrimmed),
+            "offset_untrimmed_mv": offsets[UNTRIMMED],
             "offset_mv": measure.stage_offset_mv(grid),
             "residue_error_mv": measure.residue_error_mv(every, grid),
             "transfer_ns": max(transfers),

@@ -55,9 +55,9 @@ the table says so.
    * - 7
      - 16 levels at a 10 ps step cost 77 to 102 CPU minutes a corner
      - high
-     - Four processes for every long bench, a maximum step of 50 ps for the stage and 100 ps for whole
-       conversions, trim searches of four runs (two in the convert bench), and ``minutes`` on each
-       long bench.
+     - Four processes for every long bench, a maximum step of 100 ps in every transient bench, a
+       trim search of one round of three runs side by side (two in the convert bench), and
+       ``minutes`` on each long bench.
      - CPU time of each bench, in the README
    * - 8
      - A true sigma of 1.6 mV exceeds 2 mV in one run in ten of 20 samples
@@ -122,5 +122,6 @@ the table says so.
        accepts
      - high
      - ``convert`` also reports ``end_error_lsb``, the distance of the codes at 0.26 and 0.74 V from
-       the ideal 20 and 1003, and a goal holds it to 12 LSB.
-     - ``convert`` goal; ``tests/test_measure.py``
+       the ideal 20 and 1003, and the project's own row ``convert_ends`` holds it to 12 LSB at
+       every corner.
+     - ``convert_ends`` row; ``tests/test_measure.py``

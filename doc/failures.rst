@@ -68,5 +68,17 @@ Simulation cost
 ---------------
 The analog core is about 580 PSP transistors, and with a 10 ps maximum step a 100 ns cycle took
 about 140 s of CPU. A 50 ps step cut that by 2.7 and moved the residue of two inputs by 0.12 mV at most,
-and 100 ps by 3.8 with 0.04 mV; 200 ps moved it by 6 mV. The stage benches use 50 ps and whole
+and 100 ps by 3.8 with 0.04 mV; 200 ps moved it by 6 mV. The stage benches used 50 ps at first, and whole
 conversions 100 ps, and the stage bench measures one residue a clock period.
+
+Stage bench over its time-out in CI
+-----------------------------------
+In a whole CI run, with about 26 ngspice processes on 8 cores, the stage bench had not finished at tt
+after its 30 minutes: it simulated 6460 ns in 12 runs, and its longest chain was two trim rounds and
+two rounds of residue runs, 2420 ns. The fault run then found the residue row failing without the
+fault, and CI took 66 minutes. The trim search now runs codes 0, 8 and 15 side by side in one round
+and takes the code nearest the crossing of the line through the two that bracket zero; code 8 at
+0.5 V is the offset before trim, in place of a 17-input sweep; the residue inputs run in five runs of
+at most seven levels; and the stage and offset_mc benches use a 100 ps step. At tt the stage bench
+fell from 31 to 13.8 CPU minutes, with the same trim code and the offset and residue within 0.05 mV
+(signoff sim stage at tt, before and after).

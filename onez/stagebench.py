@@ -7,7 +7,8 @@ from onez import measure, sim
 FIXTURE = os.path.join(sim.ROOT, "benches", "core_fixture.sp")
 FIRST_CYCLE_NS = 155.0
 CYCLE_NS = 100.0
-MAX_STEP_PS = 50
+# at tt, 10 ps moved two residues by at most 0.04 mV against 100 ps (0.12 mV against 50 ps)
+MAX_STEP_PS = 100
 # the clock and p0 are high at dc, so no transfer window is open there, but b's summing node and
 # c1 bottom plate float
 NODESET = ("* help the operating point past floating capacitor nodes\n"
@@ -91,24 +92,17 @@ def split(levels, parts):
     return [levels[start:start + size] for start in range(0, len(levels), size)]
 
 
-def trim_search(site, level=0.5, max_step_ps=MAX_STEP_PS):
-    """Offset at one input for the end codes, then for the two codes nearest the zero crossing
-    that they bracket; four runs in all."""
+def trim_search(site, level=0.5, codes=(0, 8, 15), max_step_ps=MAX_STEP_PS):
+    """Offset at one input for the given codes, run side by side, and the code nearest the zero
+    crossing of the line through the two codes that bracket it; one round of len(codes) runs."""
     offsets = {}
-    for tag, codes in (("trim_a", [0, 15]), ("trim_b", None)):
-        trial = codes if codes is not None else measure.next_trims(offsets, count=2)
-        jobs = [([level], code, 0.0, 0.0) for code in trial]
-        for (_, code, _, _), rows in runs(site, tag, jobs, max_step_ps=max_step_ps):
-            errors = measure.residue_errors([(row["vin"], row["vout"], row["decision"]) for row in rows])
-            offsets[code] = measure.stage_offset_mv(errors)
-    return measure.best_trim(offsets), offsets
-
-
-def trim_estimate(site, level=0.5, max_step_ps=MAX_STEP_PS):
-    """Offsets at the end codes only, and the code that their line crosses zero at."""
-    offsets = {}
-    jobs = [([level], code, 0.0, 0.0) for code in (0, 15)]
+    jobs = [([level], code, 0.0, 0.0) for code in codes]
     for (_, code, _, _), rows in runs(site, "trim", jobs, max_step_ps=max_step_ps):
         errors = measure.residue_errors([(row["vin"], row["vout"], row["decision"]) for row in rows])
         offsets[code] = measure.stage_offset_mv(errors)
     return measure.estimated_trim(offsets), offsets
+
+
+def trim_estimate(site, level=0.5, max_step_ps=MAX_STEP_PS):
+    """Offsets at the end codes only, and the code that their line crosses zero at."""
+    return trim_search(site, level, (0, 15), max_step_ps)
