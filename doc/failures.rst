@@ -82,3 +82,11 @@ and takes the code nearest the crossing of the line through the two that bracket
 at most seven levels; and the stage and offset_mc benches use a 100 ps step. At tt the stage bench
 fell from 31 to 13.8 CPU minutes, with the same trim code and the offset and residue within 0.05 mV
 (signoff sim stage at tt, before and after).
+
+Convert bench over its CPU budget
+---------------------------------
+The convert bench takes 66.9 CPU minutes at tt against a budget of 60 (one farm-bench run). A
+conversion process averages a 40 ps step with a 100 ps maximum, about four Newton iterations a step,
+and spends 80% of its time in the PSP model (perf). A looser trtol and trap integration were each
+faster by 16 to 19% but moved the sampled input or the residue by 0.2 mV, so neither was taken. The
+overrun is listed in ``signoff/pending``.

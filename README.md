@@ -29,17 +29,17 @@ that made each figure is named beside it.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| `convert.inl_lsb` (rows convert, convert_typical) | at most 3 LSB | 1.6 | 3.4 (missed) | 1.2 | `signoff sim convert`, tt and ss_cold at 9019e3c, ff_hot at ef72462 |
-| `convert.end_error_lsb` (project goal) | at most 12 LSB | 5 | 3 | 1 | as above |
+| `convert.inl_lsb` (rows convert, convert_typical) | at most 3 LSB | 1.6 | 3.4 (missed) | 1.2 | `signoff sim convert`: tt at e6f3a75, ss_cold at 9019e3c, ff_hot at ef72462 |
+| `convert.end_error_lsb` (project row convert_ends) | at most 12 LSB | 5 | 3 | 1 | as above |
 | `convert.trim_code` | | 5 | 2 | 12 | as above |
-| `stage.transfer_ns` (settle) | at most 20 ns | 12.2 | 16.9 | 9.0 | `signoff sim stage`, tt at 198097b, ss_cold and ff_hot at 8c3f4d3 |
-| `stage.offset_mv` (offset) | within +-2 mV | -0.40 | 0.95 | 0.42 | as above |
-| `stage.offset_untrimmed_mv` (printed) | | 4.96 | 13.06 | -6.62 | as above |
-| `stage.residue_error_mv` (residue) | at most 1 mV | 0.29 | 0.90 | 0.89 | as above |
+| `stage.transfer_ns` (settle) | at most 20 ns | 12.2 | 16.9 | 7.6 | `signoff sim stage` at e6f3a75 |
+| `stage.offset_mv` (offset) | within +-2 mV | -0.44 | 0.92 | 0.37 | as above |
+| `stage.offset_untrimmed_mv` (printed; code 8 at 0.5 V) | | 4.87 | 13.27 | -6.84 | as above |
+| `stage.residue_error_mv` (residue) | at most 1 mV | 0.31 | 0.92 | 0.84 | as above |
 | `stage.trim_code` | | 5 | 2 | 12 | as above |
-| `offset_mc.offset_mv`, sigma of 20 samples (offset_sigma) | at most 2 mV | about 2.5 (missed) | | | `signoff sim offset_mc --samples 20` at ba56789, 19 of 20 samples (one operating point failed before the nodesets) |
-| `power.power_uw` (power) | at most 480 uW | 425 | | | `signoff sim power` at 198097b |
-| `noise.input_noise_uv` (stretch, an estimate from `.noise`) | 150 uV | 332 (missed) | | | `signoff sim noise` at ba56789 |
+| `offset_mc.offset_mv`, sigma of 20 samples (offset_sigma) | at most 2 mV | 2.58 (missed) | | | `signoff sim offset_mc --samples 20` at e6f3a75, all 20 samples |
+| `power.power_uw` (power) | at most 480 uW | 425 | | | `signoff sim power` at e6f3a75 |
+| `noise.input_noise_uv` (stretch, an estimate from `.noise`) | 150 uV | 332 (missed) | 245 (missed) | 541 (missed) | `signoff sim noise` at e6f3a75 |
 
 Rows of the behavioural model, its agreement with the transistors and the logic's bench, reset
 test and flow are not built yet, and stand in `signoff/pending` with the undrawn cells and the
@@ -113,20 +113,25 @@ at each corner are printed by `benches/blocks/tgen_timing.sp`.
 
 | Bench | Kind | Rows | What it does | CPU at tt |
 |---|---|---|---|---|
-| `stage` | command (`benches/stage.py`) | settle, offset, offset_untrimmed, residue | the whole analog core with no logic; MDAC A runs after a transfer of B. Trim search (end codes at 0.5 V, then the two codes around the crossing), then 17 inputs from 0.26 to 0.74 V at code 8 and at the found code, 0.1 mV either side of each threshold, and with `vthp` and `vthn` moved by 30 mV | 31 min |
-| `offset_mc` | deck | offset_sigma | one residue at 0.5 V, code 8, 20 fixed-seed mismatch samples | about 30 min |
+| `stage` | command (`benches/stage.py`) | settle, offset, offset_untrimmed, residue | the whole analog core with no logic; MDAC A runs after a transfer of B. Trim search: codes 0, 8 and 15 at 0.5 V side by side, and the code nearest the crossing of the line through the two that bracket zero; code 8 there gives the offset before trim. Then 17 inputs from 0.26 to 0.74 V at the found code, 0.1 mV either side of each threshold, and with `vthp` and `vthn` moved by 30 mV, in five runs | 13.8 min |
+| `offset_mc` | deck | offset_sigma | one residue at 0.5 V, code 8, 20 fixed-seed mismatch samples | 21.4 min |
 | `noise` | deck | noise (stretch) | `.noise` of the detector at its trip point, referred to its input | 3 s |
-| `convert` | command (`benches/convert.py`) | convert, convert_typical | trim from the stage offsets at codes 0 and 15, interpolated, then 16 levels from 0.26 to 0.74 V in alternating order, as four processes of four back-to-back conversions, with `onez_seq` in Icarus through `d_cosim` | 60.5 min |
-| `power` | deck | power | the first conversion after reset, with `onez_seq` synthesized by Yosys onto kit cells (`build/onez_seq_syn.sp`) | 17.5 min |
+| `convert` | command (`benches/convert.py`) | convert, convert_typical | trim from the stage offsets at codes 0 and 15, interpolated, then 16 levels from 0.26 to 0.74 V in alternating order, as four processes of four back-to-back conversions, with `onez_seq` in Icarus through `d_cosim` | 66.9 min (over 60) |
+| `power` | deck | power | the first conversion after reset, with `onez_seq` synthesized by Yosys onto kit cells (`build/onez_seq_syn.sp`) | 13.9 min |
 
-CPU times are whole-process figures of `signoff sim BENCH --corner tt`, one run each (stage and
-power at 198097b, convert at 9019e3c with a trim search of three runs, offset_mc at ba56789); the
-stage and convert benches spread it over four ngspice processes. The convert bench now estimates
-the trim from two runs, which saves about 1.5 of its 60.5 minutes. Every reference reaches the
-core through 50 ohm and a shared 5 ohm wire, `vin` through 5 kohm, the clock and trim pins through
-kit buffers, and `ibias` as a 10 uA source. A transient uses a maximum step of 50 ps in the stage
-benches and 100 ps in whole conversions; at tt, 10 ps moved the residue of two inputs by at most
-0.12 mV against 50 ps and 0.04 mV against 100 ps. `benches/blocks/junction_op.sp` shows that the
+CPU times are whole-process figures of `signoff sim BENCH --corner tt` (offset_mc with
+`--samples 20`), one `farm-bench` run each at e6f3a75: stage 13.8 min (with one other ngspice
+process on the 8 cores), offset_mc 21.4 min (beside the convert bench), convert 66.9 min (beside the
+power bench; 62.8 min in an earlier run at the same commit beside offset_mc and stage) and power
+13.9 min. The convert bench is over its budget of 60 CPU minutes a corner and stands in
+`signoff/pending`; `perf` on one of its processes put 80% of the time in the PSP model's evaluation.
+The stage and convert benches spread their work over four ngspice processes. Every reference
+reaches the core through 50 ohm and a shared 5 ohm wire, `vin` through 5 kohm, the clock and trim
+pins through kit buffers, and `ibias` as a 10 uA source. Every transient uses a maximum step of
+100 ps. At tt, an earlier comparison found that 10 ps moved the residue of two inputs by at most
+0.04 mV against 100 ps; one stage run at 0.5 V and code 5 (gear, e6f3a75) gave an output error of
+-0.48 mV at 10 ps, -0.79 mV at 50 ps and -0.87 mV at 100 ps: a shift of 0.39 mV in the offset
+that the trim search sees too, under half the 1.8 mV step between trim codes 5 and 6. `benches/blocks/junction_op.sp` shows that the
 kit computes junction areas when none are given (0.41 fF of source junction on a 1 um device).
 
 The planted fault `tests/cases/c2_size.patch` draws C2 at 0.45 pF, which gives a residue error of
