@@ -7,7 +7,8 @@ from onez import measure, sim
 FIXTURE = os.path.join(sim.ROOT, "benches", "core_fixture.sp")
 FIRST_CYCLE_NS = 155.0
 CYCLE_NS = 100.0
-# at tt, 10 ps moved two residues by at most 0.04 mV against 100 ps (0.12 mV against 50 ps)
+# at tt, 10 ps moved two residues by at most 0.04 mV against 100 ps in one comparison, and the
+# output error at 0.5 V and code 5 by 0.39 mV in another, a shift of the offset (README)
 MAX_STEP_PS = 100
 # the clock and p0 are high at dc, so no transfer window is open there, but b's summing node and
 # c1 bottom plate float

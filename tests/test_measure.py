@@ -78,6 +78,9 @@ class Trim(unittest.TestCase):
     def test_estimate_from_the_end_codes(self):
         self.assertEqual(measure.estimated_trim({0: -9.925, 15: 16.796}), 6)
         self.assertEqual(measure.estimated_trim({0: 16.796, 15: -9.925}), 9)
+        # no crossing: the end code nearer zero
+        self.assertEqual(measure.estimated_trim({0: 2.0, 15: 20.0}), 0)
+        self.assertEqual(measure.estimated_trim({0: -20.0, 15: -2.0}), 15)
 
     def test_estimate_from_three_codes_uses_the_bracketing_pair(self):
         # crossing at 5.23 between codes 0 and 8, not at 5.3 on the line through 0 and 15
@@ -86,9 +89,6 @@ class Trim(unittest.TestCase):
         # crossing at 12 between codes 8 and 15
         self.assertEqual(measure.estimated_trim({0: -20.0, 8: -4.0, 15: 3.0}), 12)
         self.assertEqual(measure.estimated_trim({0: 20.0, 8: 4.0, 15: -3.0}), 12)
-        # no crossing: the end code nearer zero
-        self.assertEqual(measure.estimated_trim({0: 2.0, 15: 20.0}), 0)
-        self.assertEqual(measure.estimated_trim({0: -20.0, 15: -2.0}), 15)
 
     def test_bad_points_fail(self):
         with self.assertRaises(ValueError):
