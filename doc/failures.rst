@@ -79,13 +79,14 @@ two rounds of residue runs, 2420 ns. The fault run then found the residue row fa
 fault, and CI took 66 minutes. The trim search now runs codes 0, 8 and 15 side by side in one round
 and takes the code nearest the crossing of the line through the two that bracket zero; code 8 at
 0.5 V is the offset before trim, in place of a 17-input sweep; the residue inputs run in five runs of
-at most seven levels; and the stage and offset_mc benches use a 100 ps step. At tt the stage bench
+at most seven levels; and the stage, offset_mc and power benches use a 100 ps step. At tt the stage bench
 fell from 31 to 13.8 CPU minutes, with the same trim code and the offset and residue within 0.05 mV
 (signoff sim stage at tt, before and after).
 
 Convert bench over its CPU budget
 ---------------------------------
-The convert bench takes 66.9 CPU minutes at tt against a budget of 60 (one farm-bench run). A
+The convert bench takes 66.9 CPU minutes at tt against a budget of 60 (one farm-bench run of
+the schematic at e6f3a75). A
 conversion process averages a 40 ps step with a 100 ps maximum, about four Newton iterations a step,
 and spends 80% of its time in the PSP model (perf). A looser trtol and trap integration were each
 faster by 16 to 19% but moved the sampled input or the residue by 0.2 mV, so neither was taken. The

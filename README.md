@@ -131,7 +131,8 @@ pins through kit buffers, and `ibias` as a 10 uA source. Every transient uses a 
 100 ps. At tt, an earlier comparison found that 10 ps moved the residue of two inputs by at most
 0.04 mV against 100 ps; one stage run at 0.5 V and code 5 (gear, e6f3a75) gave an output error of
 -0.48 mV at 10 ps, -0.79 mV at 50 ps and -0.87 mV at 100 ps: a shift of 0.39 mV in the offset
-that the trim search sees too, under half the 1.8 mV step between trim codes 5 and 6. `benches/blocks/junction_op.sp` shows that the
+that the trim search sees too, under half the 1.8 mV step between trim codes 5 and 6.
+`benches/blocks/junction_op.sp` shows that the
 kit computes junction areas when none are given (0.41 fF of source junction on a 1 um device).
 
 The planted fault `tests/cases/c2_size.patch` draws C2 at 0.45 pF, which gives a residue error of
