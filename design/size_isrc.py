@@ -11,7 +11,8 @@ VDD = {"tt": 1.2, "ss_cold": 1.08, "ff_hot": 1.32}
 
 I_REF = 10e-6
 I_BASE = 40e-6
-I_LSB = 100e-6 / 15
+I_LSB = 140e-6 / 15
+I_MAX = I_BASE + 15 * I_LSB
 CODE_MISMATCH = 8
 V_OUT_MAX = 0.76
 
@@ -40,7 +41,7 @@ def main():
     pmos = {corner: load(f"gmid_pmos_{corner}.csv") for corner in CORNERS}
     switch = {corner: load(f"switch_{corner}.csv") for corner in CORNERS}
 
-    # mirror unit finger: whole finger counts for 10 uA, 40 uA and the 6.67 uA step
+    # mirror unit finger: whole finger counts for 10 uA, 40 uA and the 9.33 uA step
     unit = I_REF / 15
     fingers = {"ref": 15, "base": round(I_BASE / unit), "lsb": round(I_LSB / unit)}
     print("mirror unit %.3f uA, fingers ref %d base %d lsb %d (x1 x2 x4 x8)"
@@ -71,20 +72,21 @@ def main():
 
     # output switch: triode at the top of the ramp; a wide switch loads the en and enb drivers
     print("\noutput switch, L = 0.13 um, gate at 0 V, source near %.2f V" % (V_OUT_MAX + 0.03))
-    print(" width_um  ron_ss_ohm  drop_140uA_mV  gate_cap_fF")
     rows = switch["ss_cold"]
-    for width in (6, 8, 10, 12, 16):
+    print(" width_um  ron_ss_ohm  drop_%.0fuA_mV  gate_cap_fF" % (I_MAX * 1e6))
+    for width in (8, 10, 12, 16, 20):
         ron = np.interp(V_OUT_MAX + 0.03, rows["vin"], rows["pmos_ohm_um"]) / width
-        print("   %4.0f     %6.0f       %5.1f        %4.1f" % (width, ron, 140e-6 * ron * 1e3, 1.3 * width))
-    switch_width = 10
-    switch_drop = 140e-6 * np.interp(V_OUT_MAX + 0.03, rows["vin"], rows["pmos_ohm_um"]) / switch_width
-    print("chosen: %d um, the largest that keeps turn-off near 0.2 ns with an inv_1 driver" % switch_width)
+        print("   %4.0f     %6.0f       %5.1f        %4.1f" % (width, ron, I_MAX * ron * 1e3, 1.3 * width))
+    switch_width = 16
+    switch_drop = I_MAX * np.interp(V_OUT_MAX + 0.03, rows["vin"], rows["pmos_ohm_um"]) / switch_width
+    print("chosen: %d um, which holds the code-15 droop at ss_cold; narrower switches left the cascode in triode"
+          % switch_width)
 
-    # cascode: 140 uA worst case, L = 0.26 um, headroom left after mirror and switch
-    print("\ncascode, L = 0.26 um, 140 uA")
+    # cascode: code 15 worst case, L = 0.26 um, headroom left after mirror and switch
+    print("\ncascode, L = 0.26 um, %.0f uA" % (I_MAX * 1e6))
     print(" width_um  density  gm/id_ss  vdsat_ss  gain_ss  vdsat_ff")
-    for width in (64, 96, 112, 128):
-        density = 140.0 / width
+    for width in (112, 128, 160, 192):
+        density = I_MAX * 1e6 / width
         ss = at_density(pmos["ss_cold"], 0.26, density)
         ff = at_density(pmos["ff_hot"], 0.26, density)
         print("   %4.0f     %5.2f    %5.1f     %.3f     %4.0f     %.3f"

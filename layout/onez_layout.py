@@ -199,33 +199,51 @@ class Slots:
 
 UNIT_PITCH = 4.0
 ROW_PITCH = 10.8
+ISRC_LEGS = {"xmr": ("vg", "ar"), "xm40": ("vg", "a"), "xmt0": ("g0", "a"),
+             "xmt1": ("g1", "a"), "xmt2": ("g2", "a"), "xmt3": ("g3", "a")}
+# fingers of each leg in the first, second and middle row; the fourth and fifth rows repeat the
+# second and first turned end for end, so every leg has its centroid on the array's centre
+ISRC_ROWS = [
+    {"xmr": 3, "xm40": 12, "xmt0": 3, "xmt1": 5, "xmt2": 11, "xmt3": 23},
+    {"xmr": 3, "xm40": 12, "xmt0": 3, "xmt1": 6, "xmt2": 11, "xmt3": 22},
+    {"xmr": 3, "xm40": 12, "xmt0": 2, "xmt1": 6, "xmt2": 12, "xmt3": 22},
+]
 ROWS = 5
 ISRC_GATES = ["vg", "g0", "g1", "g2", "g3"]
-ISRC_LEGS = {"xmr": ("vg", "ar", 3), "xm40": ("vg", "a", 12), "xmt0": ("g0", "a", 2),
-             "xmt1": ("g1", "a", 4), "xmt2": ("g2", "a", 8), "xmt3": ("g3", "a", 16)}
 ISRC_LANES = ["vdd", "vg", "g0", "g1", "g2", "g3", "ar", "a", "ib", "s", "out", "en", "enb", "vss",
               "t0", "t1", "t2", "t3", "tb0", "tb1", "tb2", "tb3"]
 
 
-def mirror_row():
-    """One row of 45 mirror fingers: a palindrome around one reference finger, so every
-    device of the row has its centroid on the row's centre."""
-    half = {name: count // 2 for name, (_, _, count) in ISRC_LEGS.items()}
-    total = sum(half.values())
-    placed = {name: 0 for name in half}
+def spread(counts):
+    """Devices in the order that keeps each one's share of the row even along it."""
+    total = sum(counts.values())
+    placed = {name: 0 for name in counts}
     order = []
     for index in range(total):
-        behind = {name: (index + 1) * count / total - placed[name] for name, count in half.items() if placed[name] < count}
+        behind = {name: (index + 1) * count / total - placed[name]
+                  for name, count in counts.items() if placed[name] < count}
         name = max(sorted(behind), key=lambda item: behind[item])
         placed[name] += 1
         order.append(name)
-    return ["dummy"] + order + ["xmr"] + order[::-1] + ["dummy"]
+    return order
+
+
+def mirror_rows():
+    """The five rows of mirror fingers, a dummy at each end. The middle row is a palindrome
+    around one reference finger; the outer rows are point reflections of each other."""
+    first, second, middle = ISRC_ROWS
+    half = spread({name: count // 2 for name, count in middle.items()})
+    centre = ["dummy"] + half + ["xmr"] + half[::-1] + ["dummy"]
+    outer = [["dummy"] + spread(first) + ["dummy"], ["dummy"] + spread(second) + ["dummy"]]
+    rows = [outer[0], outer[1], centre, outer[1][::-1], outer[0][::-1]]
+    assert len({len(row) for row in rows}) == 1, "mirror rows differ in length"
+    return rows
 
 
 def draw_mirror(canvas, kit):
     unit = kit.get("pmos", w="3u", l="3u", ng="1")
-    row = mirror_row()
-    width = len(row) * UNIT_PITCH
+    rows = mirror_rows()
+    width = len(rows[0]) * UNIT_PITCH
     columns_left = {net: -1.0 - 0.8 * index for index, net in enumerate(ISRC_GATES)}
     columns_right = {"vdd": width + 1.0, "a": width + 1.8, "ar": width + 2.6}
     tracks = {"vdd": 0.5, "ar": 1.5, "a": 2.2}
@@ -236,7 +254,7 @@ def draw_mirror(canvas, kit):
         device_y = base + 3.0
         tap = kit.get("ntap1", w="%gu" % (width + 0.5), l="1u")
         canvas.place(tap, -0.5, base)
-        for position, name in enumerate(row):
+        for position, name in enumerate(rows[row_index]):
             x = position * UNIT_PITCH
             canvas.place(unit, x, device_y)
             source, drain, gate_x = x + 0.15, x + 3.53, x + 1.84
@@ -255,7 +273,7 @@ def draw_mirror(canvas, kit):
                 canvas.rect("Metal1", drain - 0.15, base + 0.3, drain + 0.15, device_y + 0.05)
                 canvas.via(drain, base + tracks["vdd"], "Metal1", "Metal2")
                 continue
-            gate, net, _ = ISRC_LEGS[name]
+            gate, net = ISRC_LEGS[name]
             canvas.rect("Metal1", drain - 0.15, base + tracks[net], drain + 0.15, device_y + 0.05)
             canvas.via(drain, base + tracks[net], "Metal1", "Metal2")
             canvas.vwire("Metal1", gate_x, device_y + 3.55, base + tracks[gate])
@@ -307,8 +325,8 @@ def draw_isrc(kit, path):
 
     # steering pair
     for gate, odd in (("enb", "out"), ("en", "vss")):
-        x = slots.take(1.32 + 1.8) + 0.9
-        vdd_well.append(mos(canvas, kit, lanes, "pmos", x, pmos_y, 10, 0.13, 2, gate, "s", odd))
+        x = slots.take(2.34 + 1.8) + 0.9
+        vdd_well.append(mos(canvas, kit, lanes, "pmos", x, pmos_y, 16, 0.13, 4, gate, "s", odd))
 
     # wells and taps of the shared vdd well and the substrate
     left = vdd_well[0]["left"] - 0.5
@@ -320,7 +338,7 @@ def draw_isrc(kit, path):
 
     # cascode reference and output cascode, each in its own well
     slots.x = max(slots.x, well_right + 4.0)
-    for w, ng, even, odd in ((8, 1, "ar", "vg"), (112, 14, "a", "s")):
+    for w, ng, even, odd in ((8, 1, "ar", "vg"), (160, 20, "a", "s")):
         active = ng * 0.64 + 0.3
         x = slots.take(active + 1.8) + 0.9
         pins = mos(canvas, kit, lanes, "pmos", x, pmos_y, w, 0.26, ng, "ib", even, odd)

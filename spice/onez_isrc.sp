@@ -3,7 +3,7 @@
 * reference branch
 * the mirror unit is a 3 um x 3 um finger (0.667 uA), so every ratio below is a whole finger count
 xmr ar vg vdd vdd sg13_lv_pmos w=45u l=3u ng=15 $ 10 uA, 135 um2 for 0.3 % sigma at code 8
-xmrc vg ib ar ar sg13_lv_pmos w=8u l=0.26u ng=1 $ one finger, 1/14 of the output cascode
+xmrc vg ib ar ar sg13_lv_pmos w=8u l=0.26u ng=1 $ one finger, 1/20 of the output cascode
 * the resistor drop sets the mirror drain 0.15 to 0.2 V below vdd at every corner
 xrb vg ib vss rppd w=1u l=64u
 * 1 pF holds the cascode gate; with only the 16 kohm resistor behind it, switching steps disturbed it for ns
@@ -13,10 +13,10 @@ xcb vdd ib cap_cmim w=26u l=26u
 xm40 a vg vdd vdd sg13_lv_pmos w=180u l=3u ng=60
 
 * trim legs, switched at the gate
-xmt0 a g0 vdd vdd sg13_lv_pmos w=30u l=3u ng=10 $ 6.67 uA a code, so 40 to 140 uA puts every corner's nominal code within 3 to 12
-xmt1 a g1 vdd vdd sg13_lv_pmos w=60u l=3u ng=20
-xmt2 a g2 vdd vdd sg13_lv_pmos w=120u l=3u ng=40
-xmt3 a g3 vdd vdd sg13_lv_pmos w=240u l=3u ng=80
+xmt0 a g0 vdd vdd sg13_lv_pmos w=42u l=3u ng=14 $ 9.33 uA a code, so 40 to 180 uA puts every corner's nominal code within 3 to 12
+xmt1 a g1 vdd vdd sg13_lv_pmos w=84u l=3u ng=28
+xmt2 a g2 vdd vdd sg13_lv_pmos w=168u l=3u ng=56
+xmt3 a g3 vdd vdd sg13_lv_pmos w=336u l=3u ng=112
 
 * dummy fingers at both ends of the five mirror rows
 xmd0 vdd vdd vdd vdd sg13_lv_pmos w=3u l=3u
@@ -56,13 +56,13 @@ xpt3 vg tb3 g3 vdd sg13_lv_pmos w=0.5u l=0.13u
 xut3 g3 t3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * cascode
-xmc s ib a a sg13_lv_pmos w=112u l=0.26u ng=14 $ 0.36 to 1.25 uA/um over the codes, keeps the droop under 0.5 % at ss_cold
+xmc s ib a a sg13_lv_pmos w=160u l=0.26u ng=20 $ 0.25 to 1.13 uA/um over the codes, keeps the droop under 0.5 % at ss_cold
 
 * steering pair
 * the switch width trades the ss_cold droop at code 15 against the gate load on the en and enb drivers
-xso out enb s vdd sg13_lv_pmos w=10u l=0.13u ng=2
+xso out enb s vdd sg13_lv_pmos w=16u l=0.13u ng=4
 * the dump switch copies the output switch and drains straight to vss, so in saturation it holds s at
 * the same level as the output switch does at preset and s hardly moves at turn-on
-xsd vss en s vdd sg13_lv_pmos w=10u l=0.13u ng=2
+xsd vss en s vdd sg13_lv_pmos w=16u l=0.13u ng=4
 
 .ends onez_isrc

@@ -19,7 +19,7 @@ op
 let vhigh = v(vdd)
 set vhigh = "$&vhigh"
 destroy op1
-* per code: current at 0.25 and 0.76 V, its error against 40 uA + 6.67 uA a code at 0.25 V,
+* per code: current at 0.25 and 0.76 V, its error against 40 uA + 9.33 uA a code at 0.25 V,
 * and its change from 0.25 to 0.76 V
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let b0 = $code % 2
@@ -34,7 +34,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let iout = 1e6 * i(vsense)
   let ilow = iout[0]
   let ihigh = iout[length(iout) - 1]
-  let ideal = 40 + 6.6667 * $code
+  let ideal = 40 + 9.3333 * $code
   let error_pct = 100 * (ilow / ideal - 1)
   let droop_pct = 100 * (ihigh / ilow - 1)
   echo "i025_ua_code$code = $&ilow"

@@ -139,9 +139,10 @@ installs it). Each cell has its devices in rows below a stack of Metal2 lanes, o
 every device terminal reaches its lane on its own Metal3 riser. `layout/snapshot.py` makes the
 pictures below from the GDS.
 
-The current source has its 225 mirror fingers (3 um by 3 um) in five equal rows of 45. Each row is a
-palindrome around one reference finger, so every leg (`xmr`, `xm40`, `xmt0` to `xmt3`) has its
-centroid at the centre of the array, and a dummy finger closes each row end. The output cascode
+The current source has its 285 mirror fingers (3 um by 3 um) in five equal rows of 57. The middle
+row is a palindrome around one reference finger, and the fourth and fifth rows repeat the second and
+first turned end for end, so every leg (`xmr`, `xm40`, `xmt0` to `xmt3`) has its centroid at the
+centre of the array. A dummy finger closes each row end. The output cascode
 and the cascode of the reference branch each sit in an n-well tied to their own source.
 
 ![onez_isrc](doc/onez_isrc.png)
@@ -156,7 +157,7 @@ the lanes of `vx`, `n1` and `out` lie between supply and reference lanes.
 
 | Cell | Configuration | Area | Row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| `onez_isrc` | `signoff/onez_isrc.toml` | 20301 um2 | droop at code 15, 0.25 to 0.76 V, at most 0.5% | 0.168 | 0.497 | 0.224 |
+| `onez_isrc` | `signoff/onez_isrc.toml` | 25293 um2 | droop at code 15, 0.25 to 0.76 V, at most 0.5% | 0.139 | 0.342 | 0.185 |
 | `onez_mdac` | `signoff/onez_mdac.toml` | 41586 um2 | sampling on-resistance, worst of 0.25, 0.5 and 0.75 V, at most 100 ohm | 58.6 | 88.1 | 50.0 |
 
 The figures are from `signoff run` of each configuration on the extracted netlists, where DRC and
