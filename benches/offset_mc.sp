@@ -22,7 +22,7 @@ xcore clk p0 p9 vin vrefp vcm vcmx vrefn vthp vthn vzc vpre_hi vpre_lo ibias t3 
 * help the operating point past floating capacitor nodes
 .nodeset v(xcore.vxa)=0.5 v(xcore.vxb)=0.5 v(xcore.outa)=0.5 v(xcore.outb)=0.5
 + v(xcore.xa.xmdac.n1)=0.5 v(xcore.xb.xmdac.n1)=0.5
-.option method=gear reltol=1e-4 rshunt=1e10
+.option method=trap reltol=1e-4 rshunt=1e10
 .control
 set num_threads=1
 save v(xcore.outa) v(xcore.outb) v(xcore.rsta) v(xcore.rstb) v(hia) v(loa) v(hib) v(lob) v(vdd) v(half)

@@ -29,7 +29,7 @@ csync sync 0 10f
 * help the operating point past floating capacitor nodes
 .nodeset v(xadc.xcore.vxa)=0.5 v(xadc.xcore.vxb)=0.5 v(xadc.xcore.outa)=0.5 v(xadc.xcore.outb)=0.5
 + v(xadc.xcore.xa.xmdac.n1)=0.5 v(xadc.xcore.xb.xmdac.n1)=0.5
-.option method=gear reltol=1e-4 rshunt=1e10
+.option method=trap reltol=1e-4 rshunt=1e10
 .control
 set num_threads=1
 save v(vdd) i(vammeter) v(valid)

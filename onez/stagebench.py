@@ -27,7 +27,7 @@ NODESET = ("* help the operating point past floating capacitor nodes\n"
            "v({0}.xa.xmdac.n1)=0.5 v({0}.xb.xmdac.n1)=0.5")
 # rshunt (10 gohm from every node) lets the operating point converge at ss_cold, where it ran into
 # nan without it; on a 1 pF node it is a 10 ms time constant
-OPTIONS = ".option method=gear reltol=1e-4 rshunt=1e10"
+OPTIONS = ".option method=trap reltol=1e-4 rshunt=1e10"
 CORE = ("xcore clk p0 p9 vin vrefp vcm vcmx vrefn vthp vthn vzc vpre_hi vpre_lo ibias t3 t2 t1 t0 "
         "hia loa hib lob sync vdd 0 onez_core")
 

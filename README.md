@@ -200,11 +200,27 @@ power bench; 62.8 min in an earlier run at the same commit beside offset_mc and 
 `signoff/pending`; `perf` on one of its processes put 80% of the time in the PSP model's evaluation.
 The stage and convert benches spread their work over four ngspice processes. Every reference
 reaches the core through 50 ohm and a shared 5 ohm wire, `vin` through 5 kohm, the clock and trim
-pins through kit buffers, and `ibias` as a 10 uA source. Every transient uses a maximum step of
-100 ps. At tt, an earlier comparison found that 10 ps moved the residue of two inputs by at most
-0.04 mV against 100 ps; one stage run at 0.5 V and code 5 (gear, e6f3a75) gave an output error of
--0.48 mV at 10 ps, -0.79 mV at 50 ps and -0.87 mV at 100 ps: a shift of 0.39 mV in the offset
-that the trim search sees too, under half the 1.8 mV step between trim codes 5 and 6.
+pins through kit buffers, and `ibias` as a 10 uA source. The core's transients (stage, convert,
+offset_mc, power) use trapezoidal integration with reltol 1e-4 and a maximum step of 100 ps. One trim
+run of the stage bench (code 8, 0.5 V, ff_hot, 580900f, three residues) was repeated with each
+setting, three or four at a time at a machine load near 10 (`/usr/bin/time`), against a 10 ps
+reference, where gear and trapezoidal agreed within 0.04 mV:
+
+| Method, reltol, maximum step | Residue error against 10 ps (mV) | CPU (s) |
+|---|---|---|
+| gear, 1e-4, 100 ps (before) | -0.44 / -0.26 / -0.25 | 87 |
+| gear, 1e-4, 50 ps | -0.32 / -0.20 / -0.19 | 101 |
+| gear, 1e-4, 25 ps | -0.21 / -0.06 / -0.05 | 135 |
+| gear, 3e-4, 100 ps | -0.86 / -0.59 / -0.57 | 68 |
+| gear, 1e-3, 100 ps | -1.45 / -0.97 / -1.33 | 56 |
+| trapezoidal, 1e-4, 100 ps (now) | -0.22 / -0.16 / -0.10 | 70 |
+| trapezoidal, 1e-4, no maximum step | -0.22 / -0.16 / -0.10 | 71 |
+| trapezoidal, 3e-4, 100 ps | -0.40 / -0.09 / -0.37 | 56 |
+| trapezoidal, 1e-4, 200 ps | -0.33 / -0.22 / -0.12 | 59 |
+
+The trapezoidal setting halves the error of the former gear setting for 20% less CPU. Its step is
+set by the truncation error, not by the 100 ps bound. The error is common to every residue within
+about 0.1 mV, so most of it is an offset that the trim search sees too.
 `benches/blocks/junction_op.sp` shows that the
 kit computes junction areas when none are given (0.41 fF of source junction on a 1 um device).
 
