@@ -115,8 +115,8 @@ class Lanes:
 
     def __init__(self, canvas, nets, top):
         self.canvas = canvas
-        self.y = {net: top - index * LANE_PITCH for index, net in enumerate(nets)}
-        self.span = {net: [] for net in nets}
+        self.y = {net: top - index * LANE_PITCH for index, net in enumerate(nets) if net is not None}
+        self.span = {net: [] for net in self.y}
         self.risers = []
 
     def rise(self, net, x, y, bottom="Metal1"):
@@ -561,10 +561,272 @@ def draw_mdac(kit, path):
     return canvas
 
 
+# zero-crossing detector
+
+STDCELL_GDS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                           "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
+# pin via points and the side each pin leaves by: left or right along Metal2 at the pin's height,
+# or up on a Metal2 stub over the cell
+STDCELL_PINS = {
+    "sg13g2_inv_1": [("A", 0.47, 1.685, "left"), ("Y", 0.97, 2.9, "right")],
+    "sg13g2_inv_2": [("A", 0.445, 1.685, "left"), ("Y", 1.3, 1.685, "right")],
+    "sg13g2_nand2_1": [("B", 0.475, 1.685, "left"), ("A", 1.435, 1.685, "right"), ("Y", 0.96, 2.9, "right")],
+    "sg13g2_nor2_2": [("A", 0.94, 1.685, "left"), ("B", 1.96, 1.685, "right"), ("Y", 1.935, 2.47, "right")],
+    "sg13g2_nand3_1": [("C", 0.475, 1.7, "left"), ("B", 1.03, 1.7, "up"), ("A", 1.95, 1.7, "right"),
+                       ("Y", 1.925, 2.95, "right")],
+}
+STDCELL_HEIGHT = 3.78
+ZCD_GATES = [  # instance, cell, pins
+    ("xsel", "sg13g2_inv_2", {"Y": "selb", "A": "sel"}),
+    ("xarm", "sg13g2_inv_1", {"Y": "armb", "A": "arm"}),
+    ("xl1", "sg13g2_nand2_1", {"Y": "t", "A": "o4", "B": "n2"}),
+    ("xl2", "sg13g2_nand2_1", {"Y": "n2", "A": "t", "B": "armb"}),
+    ("xtr", "sg13g2_inv_1", {"Y": "trip", "A": "n2"}),
+    ("xia", "sg13g2_inv_1", {"Y": "xfab", "A": "xfa"}),
+    ("xea", "sg13g2_nor2_2", {"Y": "ena", "A": "xfab", "B": "t"}),
+    ("xeab", "sg13g2_nand3_1", {"Y": "enab", "A": "xfa", "B": "o4", "C": "n2"}),
+    ("xib", "sg13g2_inv_1", {"Y": "xfbb", "A": "xfb"}),
+    ("xeb", "sg13g2_nor2_2", {"Y": "enb", "A": "xfbb", "B": "t"}),
+    ("xebb", "sg13g2_nand3_1", {"Y": "enbb", "A": "xfb", "B": "o4", "C": "n2"}),
+]
+ZCD_PORTS = ["vxa", "vxb", "vzc", "sel", "arm", "xfa", "xfb", "ibias", "ibsa", "ibsb", "ena", "enab", "enb",
+             "enbb", "trip", "vdd", "vss"]
+# the fast nets of the second stage and the threshold inverters lie nearest the devices, with an empty
+# lane between any two of them: side by side they coupled several fF, which the gain multiplies
+ZCD_LANES = ["vdd", "vss", "ibias", "nb", "nx0", "nx1", "nx2", "nx3", "ibsa", "ibsb", "pb", "vxa", "vzc", "vxb",
+             "ta", "tb", "pa1", "pa2", "pb1", "pb2", "sel", "selb", "xfa", "xfb", "xfab", "xfbb", "ena", "enab",
+             "enb", "enbb", "trip", "arm", "armb", "c1", "o1a", None, "o1b", None, "s2", None, "d3", None, "t", None,
+             "n2", None, "o4", None, "o3", None, "x2"]
+# each input pair sits in a well of its own, because the bodies are tied to the tails (ta and tb),
+# so the two pairs get a common centroid each: abba abba between dummies
+PAIR_ORDER = ["dummy", 1, 2, 2, 1, 1, 2, 2, 1, "dummy"]
+# the mirror and its cascodes split into two 4 um fingers each, mirrored around the middle
+MIRROR_ORDER = ["dummy", 0, 1, 2, 3, 3, 2, 1, 0, "dummy"]
+MIRROR_DRAINS = ["nb", "ibsa", "ibsb", "pb"]
+# resistors above the lanes, each end on a riser in the gap between two device groups (numbered from the
+# left edge), so that no riser splits a matched group
+ZCD_RESISTORS = [  # name, PCell, w, l, first and second terminal, their gaps, level
+    ("xrb", "rppd", 0.5, 38, "ibias", "nb", 0, 1, 0),
+    ("xrppa", "rppd", 0.5, 60, "pa1", "pa2", 2, 4, 0), ("xrppb", "rppd", 0.5, 60, "pb1", "pb2", 6, 8, 1),
+    ("xra", "rppd", 0.5, 28, "o1a", "c1", 4, 7, 2), ("xrb1", "rppd", 0.5, 28, "o1b", "c1", 4, 7, 3),
+    ("xrf", "rhigh", 0.5, 15, "o3", "x2", 5, 6, 0), ("xrc", "rppd", 1, 10, "c1", "vss", 5, 7, 4),
+]
+ZCD_CAP_X = 100.0
+
+
+def stdcells(prefix):
+    read = gdstk.read_gds(STDCELL_GDS)
+    cells = {}
+    for cell in read.cells:
+        if cell.name not in STDCELL_PINS:
+            continue
+        copy = cell.copy("%s_%s" % (prefix, cell.name))
+        # the pin texts would become labels of the flattened top cell, and the outline is no mask layer
+        copy.remove(*copy.labels)
+        copy.remove(*[polygon for polygon in copy.polygons if polygon.layer == 189])
+        cells[cell.name] = copy
+    return cells
+
+
+def draw_gates(canvas, lanes, slots, y):
+    """Kit standard cells in a row, rails joined across the gaps where the pin risers run."""
+    library = stdcells("std")
+    pitch = 0.8
+    columns = []
+    placed = []
+    x = slots.take(0.0)
+    start = x
+    columns.append(("vdd", x, y + STDCELL_HEIGHT))
+    columns.append(("vss", x + pitch, y))
+    x += pitch
+    for name, cell_name, nets in ZCD_GATES:
+        pins = STDCELL_PINS[cell_name]
+        cell = library[cell_name]
+        width = cell.bounding_box()[1][0] - 0.24
+        lefts = [pin for pin in pins if pin[3] == "left"]
+        rights = [pin for pin in pins if pin[3] == "right"]
+        left_columns = [x + pitch * (index + 1) for index in range(len(lefts))]
+        origin = (left_columns[-1] if left_columns else x) + 0.5
+        canvas.place(cell, origin, y)
+        placed.append((origin, width))
+        for (pin, px, py, _), column in zip(lefts, left_columns):
+            columns.append((nets[pin], column, y + py, origin + px))
+        x = origin + width + 0.5 - pitch
+        # the lowest right pin takes the nearest column
+        for pin, px, py, _ in sorted(rights, key=lambda item: item[2]):
+            x += pitch
+            columns.append((nets[pin], x, y + py, origin + px))
+        for pin, px, py, route in pins:
+            if route == "up":
+                columns.append((nets[pin], origin + px, y + STDCELL_HEIGHT + 0.9, origin + px, y + py))
+    end = x + 0.3
+    slots.x = max(slots.x, end + 0.8)
+
+    # rails and well across the gaps
+    canvas.rect("Metal1", start - 0.3, y + STDCELL_HEIGHT - 0.22, end, y + STDCELL_HEIGHT + 0.22)
+    canvas.rect("Metal1", start + pitch - 0.3, y - 0.22, end, y + 0.22)
+    canvas.rect("NWell", start + pitch - 0.24, y + 1.75, end, y + 4.17)
+    canvas.via(start, y + STDCELL_HEIGHT, "Metal1", "Metal3")
+    canvas.via(start + pitch, y, "Metal1", "Metal3")
+    lanes.rise("vdd", start, y + STDCELL_HEIGHT, bottom="Metal3")
+    lanes.rise("vss", start + pitch, y, bottom="Metal3")
+
+    # pins: via on the pin, Metal2 to the riser column, riser to the lane
+    for item in columns[2:]:
+        if len(item) == 4:
+            net, column, py, px = item
+            canvas.box("Via1", px, py, 0.19)
+            canvas.hwire("Metal2", px, column, py, width=0.3)
+            canvas.box("Via2", column, py, 0.19)
+            lanes.rise(net, column, py, bottom="Metal3")
+        else:
+            net, column, top, px, py = item
+            canvas.box("Via1", px, py, 0.19)
+            canvas.vwire("Metal2", px, py, top, width=0.3)
+            canvas.box("Via2", px, top, 0.19)
+            lanes.rise(net, px, top, bottom="Metal3")
+    return start, end
+
+
+def draw_resistors(canvas, kit, lanes, y0, gaps):
+    """Straight resistors stacked in levels above the lanes, joined on Metal1 to risers in the gaps."""
+    for _, pcell, w, l, first, second, left_gap, right_gap, level in ZCD_RESISTORS:
+        left, right = gaps.take(left_gap), gaps.take(right_gap)
+        x = left + 1.2
+        assert x + l + 1.2 <= right, "no room for %s between gaps %d and %d" % (pcell, left_gap, right_gap)
+        y = y0 + level * 2.0 + w
+        canvas.place(kit.get(pcell, w="%gu" % w, l="%gu" % l), x, y, rotation=-1.5707963267948966)
+        centre = y - w / 2
+        canvas.hwire("Metal1", left, x - 0.3, centre)
+        canvas.hwire("Metal1", x + l + 0.3, right, centre)
+        lanes.rise(first, left, centre)
+        lanes.rise(second, right, centre)
+
+
+class Gaps:
+    """Riser columns in the free spans between device groups, 0.8 um apart."""
+
+    def __init__(self):
+        self.columns = []
+
+    def add(self, low, high):
+        self.columns.append([low + 0.8 * (index + 1) for index in range(int((high - low) / 0.8 - 1))])
+
+    def take(self, gap):
+        return self.columns[gap].pop(0)
+
+
+def draw_zcd(kit, path):
+    canvas = Canvas("onez_zcd")
+    lanes = Lanes(canvas, ZCD_LANES, 0.0)
+    bottom = min(lanes.y.values())
+
+    # pb capacitor above the lanes, over the bias group
+    cap_x, cap_y, cap = ZCD_CAP_X, 4.0, 10.0
+    canvas.place(kit.get("cmim", w="%gu" % cap, l="%gu" % cap), cap_x, cap_y)
+    canvas.rect("Metal5", cap_x + 1.0, cap_y - 2.5, cap_x + 2.0, cap_y)
+    lanes.rise("vdd", cap_x + 1.5, cap_y - 2.5, bottom="Metal5")
+    canvas.rect("TopMetal1", cap_x + cap - 3.05, cap_y - 4.05, cap_x + cap - 0.95, cap_y + 1.0)
+    canvas.place(kit.get("via_stack", b_layer="Metal3", t_layer="TopMetal1", vn_columns=2, vn_rows=2,
+                         vt1_columns=2, vt1_rows=2), cap_x + cap - 2.0, cap_y - 3.0)
+    lanes.rise("pb", cap_x + cap - 2.0, cap_y - 3.0, bottom="Metal3")
+    reserved = [cap_x + 1.5, cap_x + cap - 2.0]
+
+    # below the lanes, one row in signal order: every device has its own span, so risers never cross
+    row_y = bottom - 11.0
+    slots = Slots(6.0, reserved=[(x - 0.3, x + 0.3) for x in reserved])
+    gaps = Gaps()
+    gaps.add(1.0, 6.2)
+
+    def device(kind, w, l, ng, gate, even, odd, tie=None):
+        x = slots.take(ng * (l + 0.38) + 0.3 + 1.8) + 0.9
+        pins = mos(canvas, kit, lanes, kind, x, row_y, w, l, ng, gate, even, odd)
+        if tie is not None and even == tie:
+            canvas.rect("Metal1", x - 0.9, row_y - 1.5, x - 0.5, pins["bar"])
+        return pins
+
+    def well(group, kind, tie=None):
+        left = group[0]["left"] - 0.5
+        right = group[-1]["right"] + 0.5
+        tap = "ntap1" if kind == "pmos" else "ptap1"
+        canvas.place(kit.get(tap, w="%gu" % snap(right - left), l="1u"), left, row_y - 2.4)
+        if tie is not None:
+            column = gaps.take(len(gaps.columns) - 1)
+            canvas.hwire("Metal1", column, left + 0.5, row_y - 1.9)
+            lanes.rise(tie, column, row_y - 1.9)
+        if kind == "pmos":
+            top = max(pins["top"] for pins in group)
+            canvas.rect("NWell", left - 0.3, row_y - 2.7, right + 0.3, top + 0.31)
+        gaps.add(slots.x - 1.0, slots.x + 4.2)
+        slots.x += 4.0
+
+    # nmos bias mirror and cascodes
+    group = []
+    for item in MIRROR_ORDER:
+        if item == "dummy":
+            group.append(device("nmos", 4, 2, 1, "vss", "vss", "vss", "vss"))
+        else:
+            group.append(device("nmos", 4, 2, 1, "nb", "vss", "nx%d" % item, "vss"))
+    for item in MIRROR_ORDER:
+        if item == "dummy":
+            group.append(device("nmos", 4, 0.5, 1, "vss", "vss", "vss", "vss"))
+        else:
+            group.append(device("nmos", 4, 0.5, 1, "ibias", "nx%d" % item, MIRROR_DRAINS[item]))
+    well(group, "nmos")
+
+    # pmos bias diode and tails
+    group = [device("pmos", 16, 0.5, 2, "pb", "vdd", "pb", "vdd"),
+             device("pmos", 48, 0.5, 6, "pb", "vdd", "ta", "vdd"),
+             device("pmos", 48, 0.5, 6, "pb", "vdd", "tb", "vdd"),
+             device("pmos", 32, 0.5, 4, "pb", "vdd", "s2", "vdd")]
+    well(group, "pmos")
+
+    # input pairs at both ends of the signal path: drain steering, second stage, threshold inverters and
+    # gates between them, so that the high-impedance nets (o1a, o1b, d3, x2, o3) stay short
+    def pair(tail, x_net, drains):
+        group = []
+        for item in PAIR_ORDER:
+            if item == "dummy":
+                group.append(device("pmos", 8, 0.4, 1, tail, tail, tail, tail))
+            else:
+                gate = x_net if item == 1 else "vzc"
+                group.append(device("pmos", 8, 0.4, 1, gate, tail, drains[item - 1], tail))
+        well(group, "pmos")
+
+    pair("ta", "vxa", ("pa1", "pa2"))
+    group = []
+    for gate, source, drain in (("sel", "pa1", "o1a"), ("sel", "pa2", "o1b"), ("selb", "pa1", "vss"),
+                                ("selb", "pa2", "vss"), ("selb", "pb1", "o1a"), ("selb", "pb2", "o1b"),
+                                ("sel", "pb1", "vss"), ("sel", "pb2", "vss")):
+        group.append(device("pmos", 4, 0.13, 1, gate, source, drain))
+    # no switch has a terminal on vdd, so the tap takes a riser of its own
+    well(group, "pmos", tie="vdd")
+    well([device("pmos", 6, 0.3, 1, "o1a", "s2", "d3", "s2"),
+          device("pmos", 6, 0.3, 1, "o1b", "s2", "x2", "s2")], "pmos")
+    well([device("nmos", 2, 0.5, 1, "d3", "vss", "d3", "vss"),
+          device("nmos", 2, 0.5, 1, "d3", "vss", "x2", "vss"),
+          device("nmos", 0.5, 0.3, 1, "x2", "vss", "o3", "vss"),
+          device("nmos", 1, 0.3, 1, "o3", "vss", "o4", "vss")], "nmos")
+    well([device("pmos", 1, 0.3, 1, "x2", "vdd", "o3", "vdd"),
+          device("pmos", 2, 0.3, 1, "o3", "vdd", "o4", "vdd")], "pmos")
+    draw_gates(canvas, lanes, slots, row_y)
+    gaps.add(slots.x - 1.0, slots.x + 4.2)
+    slots.x += 4.0
+    pair("tb", "vxb", ("pb1", "pb2"))
+
+    # resistors above the lanes
+    draw_resistors(canvas, kit, lanes, 2.0, gaps)
+
+    lanes.draw()
+    for net in ZCD_PORTS:
+        canvas.label("Metal2", net, min(lanes.span[net]), lanes.y[net])
+    canvas.library(path)
+    return canvas
+
 def main():
     parser = argparse.ArgumentParser(description="draws the Onez core cells from the kit's PCells")
     parser.add_argument("--out", default="build/gds")
-    parser.add_argument("cells", nargs="*", default=["onez_isrc", "onez_mdac"])
+    parser.add_argument("cells", nargs="*", default=["onez_isrc", "onez_mdac", "onez_zcd"])
     args = parser.parse_args()
     kit = Kit("kit", os.path.join(args.out, "pcells"))
     for cell in args.cells:
@@ -572,6 +834,8 @@ def main():
             draw_isrc(kit, os.path.join(args.out, "onez_isrc.gds"))
         if cell == "onez_mdac":
             draw_mdac(kit, os.path.join(args.out, "onez_mdac.gds"))
+        if cell == "onez_zcd":
+            draw_zcd(kit, os.path.join(args.out, "onez_zcd.gds"))
 
 
 if __name__ == "__main__":

@@ -18,6 +18,11 @@ xmnc2 ibsb ibias nx2 vss sg13_lv_nmos w=8u l=0.5u
 xmnb2 nx2 nb vss vss sg13_lv_nmos w=8u l=2u
 xmnc3 pb ibias nx3 vss sg13_lv_nmos w=8u l=0.5u
 xmnb3 nx3 nb vss vss sg13_lv_nmos w=8u l=2u
+* dummy fingers at the ends of the mirror and cascode rows, where each device is drawn as two 4 um fingers
+xmdn0 vss vss vss vss sg13_lv_nmos w=4u l=2u
+xmdn1 vss vss vss vss sg13_lv_nmos w=4u l=2u
+xmdc0 vss vss vss vss sg13_lv_nmos w=4u l=0.5u
+xmdc1 vss vss vss vss sg13_lv_nmos w=4u l=0.5u
 
 * pmos bias, 5 uA per 8u finger
 xmpd pb pb vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2
@@ -32,6 +37,11 @@ xm2a pa2 vzc ta ta sg13_lv_pmos w=32u l=0.4u ng=4
 xtb tb pb vdd vdd sg13_lv_pmos w=48u l=0.5u ng=6
 xm1b pb1 vxb tb tb sg13_lv_pmos w=32u l=0.4u ng=4
 xm2b pb2 vzc tb tb sg13_lv_pmos w=32u l=0.4u ng=4
+* dummy fingers at the ends of each pair, tied to the tail that biases the well
+xmda0 ta ta ta ta sg13_lv_pmos w=8u l=0.4u
+xmda1 ta ta ta ta sg13_lv_pmos w=8u l=0.4u
+xmdb0 tb tb tb tb sg13_lv_pmos w=8u l=0.4u
+xmdb1 tb tb tb tb sg13_lv_pmos w=8u l=0.4u
 
 * drain steering
 * the cascodes hold the pair drains at the same level whether they feed the loads or vss,
