@@ -32,7 +32,7 @@ layout:
 # the drawn cells as the main configuration simulates them: magic's extraction with the fingers joined
 extracted: layout
 	@mkdir -p build/merged
-	for cell in onez_isrc onez_mdac; do \
+	for cell in onez_isrc onez_mdac onez_zcd; do \
 		signoff extract signoff/$$cell.toml $$cell && \
 		$(PYTHON) scripts/merge_fingers.py build/extracted/$$cell.spice --out build/merged/$$cell.spice || exit 1; \
 	done
@@ -50,6 +50,7 @@ signoff: build
 signoff-cells: layout
 	signoff run signoff/onez_isrc.toml
 	signoff run signoff/onez_mdac.toml
+	signoff run signoff/onez_zcd.toml
 
 test: unit signoff signoff-cells
 
