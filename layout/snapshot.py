@@ -11,8 +11,8 @@ STYLE = [
     (126, 0, 0xff8000, 13), (128, 0, 0xa00000, 1),
 ]
 
-parser = argparse.ArgumentParser(description="writes a PNG of a GDS cell")
-parser.add_argument("gds")
+parser = argparse.ArgumentParser(description="writes a PNG of a GDS cell, or of several stacked from the top down")
+parser.add_argument("gds", nargs="+")
 parser.add_argument("png")
 parser.add_argument("--width", type=int, default=900)
 args = parser.parse_args()
@@ -21,7 +21,21 @@ view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
-index = view.load_layout(args.gds, False)
+if len(args.gds) == 1:
+    index = view.load_layout(args.gds[0], False)
+else:
+    stack = db.Layout()
+    top = stack.create_cell("cells")
+    y = 0.0
+    for path in args.gds:
+        layout = db.Layout()
+        layout.read(path)
+        cell = stack.create_cell(layout.top_cell().name)
+        cell.copy_tree(layout.top_cell())
+        box = cell.dbbox()
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(-box.left, y - box.top)))
+        y -= box.height() + 10.0
+    index = view.show_layout(stack, False)
 view.clear_layers()
 for layer, datatype, colour, stipple in STYLE:
     node = lay.LayerPropertiesNode()
