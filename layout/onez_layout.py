@@ -576,40 +576,42 @@ STDCELL_PINS = {
                        ("Y", 1.925, 2.95, "right")],
 }
 STDCELL_HEIGHT = 3.78
-ZCD_GATES = [  # instance, cell, pins
-    ("xsel", "sg13g2_inv_2", {"Y": "selb", "A": "sel"}),
-    ("xarm", "sg13g2_inv_1", {"Y": "armb", "A": "arm"}),
+ZCD_GATES = [  # instance, cell, pins; the cells on o4, t and n2 first
+    ("xeab", "sg13g2_nand3_1", {"Y": "enab", "A": "xfa", "B": "o4", "C": "n2"}),
     ("xl1", "sg13g2_nand2_1", {"Y": "t", "A": "o4", "B": "n2"}),
+    ("xebb", "sg13g2_nand3_1", {"Y": "enbb", "A": "xfb", "B": "o4", "C": "n2"}),
+    ("xea", "sg13g2_nor2_2", {"Y": "ena", "A": "xfab", "B": "t"}),
     ("xl2", "sg13g2_nand2_1", {"Y": "n2", "A": "t", "B": "armb"}),
+    ("xeb", "sg13g2_nor2_2", {"Y": "enb", "A": "xfbb", "B": "t"}),
     ("xtr", "sg13g2_inv_1", {"Y": "trip", "A": "n2"}),
     ("xia", "sg13g2_inv_1", {"Y": "xfab", "A": "xfa"}),
-    ("xea", "sg13g2_nor2_2", {"Y": "ena", "A": "xfab", "B": "t"}),
-    ("xeab", "sg13g2_nand3_1", {"Y": "enab", "A": "xfa", "B": "o4", "C": "n2"}),
     ("xib", "sg13g2_inv_1", {"Y": "xfbb", "A": "xfb"}),
-    ("xeb", "sg13g2_nor2_2", {"Y": "enb", "A": "xfbb", "B": "t"}),
-    ("xebb", "sg13g2_nand3_1", {"Y": "enbb", "A": "xfb", "B": "o4", "C": "n2"}),
+    ("xarm", "sg13g2_inv_1", {"Y": "armb", "A": "arm"}),
+    ("xsel", "sg13g2_inv_2", {"Y": "selb", "A": "sel"}),
 ]
 ZCD_PORTS = ["vxa", "vxb", "vzc", "sel", "arm", "xfa", "xfb", "ibias", "ibsa", "ibsb", "ena", "enab", "enb",
              "enbb", "trip", "vdd", "vss"]
 # the fast nets of the second stage and the threshold inverters lie nearest the devices, with an empty
 # lane between any two of them: side by side they coupled several fF, which the gain multiplies
 ZCD_LANES = ["vdd", "vss", "ibias", "nb", "nx0", "nx1", "nx2", "nx3", "ibsa", "ibsb", "pb", "vxa", "vzc", "vxb",
-             "ta", "tb", "pa1", "pa2", "pb1", "pb2", "sel", "selb", "xfa", "xfb", "xfab", "xfbb", "ena", "enab",
-             "enb", "enbb", "trip", "arm", "armb", "c1", "o1a", None, "o1b", None, "s2", None, "d3", None, "t", None,
-             "n2", None, "o4", None, "o3", None, "x2"]
+             "ta", "tb", None, "pa1", None, "pa2", None, "pb1", None, "pb2", None, "sel", "selb", "xfa", "xfb",
+             "xfab", "xfbb", "ena", "enab", "enb", "enbb", "trip", "arm", "armb", "c1", "o1a", None, "o1b", None,
+             "s2", None, "d3", None, "t", None, "n2", None, "o4", None, "o3", None, "x2"]
 # each input pair sits in a well of its own, because the bodies are tied to the tails (ta and tb),
-# so the two pairs get a common centroid each: abba abba between dummies
-PAIR_ORDER = ["dummy", 1, 2, 2, 1, 1, 2, 2, 1, "dummy"]
+# so the two pairs get a common centroid each: two-finger units in the order abba between dummies,
+# where each unit shares its drain between its fingers
+PAIR_ORDER = ["dummy", 1, 2, 2, 1, "dummy"]
 # the mirror and its cascodes split into two 4 um fingers each, mirrored around the middle
 MIRROR_ORDER = ["dummy", 0, 1, 2, 3, 3, 2, 1, 0, "dummy"]
 MIRROR_DRAINS = ["nb", "ibsa", "ibsb", "pb"]
-# resistors above the lanes, each end on a riser in the gap between two device groups (numbered from the
-# left edge), so that no riser splits a matched group
+# resistors above the lanes, or below the devices where they load a fast net, each end on a riser in the
+# gap between two device groups (numbered from the left edge), so that no riser splits a matched group
 ZCD_RESISTORS = [  # name, PCell, w, l, first and second terminal, their gaps, level
     ("xrb", "rppd", 0.5, 38, "ibias", "nb", 0, 1, 0),
-    ("xrppa", "rppd", 0.5, 60, "pa1", "pa2", 2, 4, 0), ("xrppb", "rppd", 0.5, 60, "pb1", "pb2", 6, 8, 1),
-    ("xra", "rppd", 0.5, 28, "o1a", "c1", 4, 7, 2), ("xrb1", "rppd", 0.5, 28, "o1b", "c1", 4, 7, 3),
-    ("xrf", "rhigh", 0.5, 15, "o3", "x2", 5, 6, 0), ("xrc", "rppd", 1, 10, "c1", "vss", 5, 7, 4),
+    ("xrppa", "rppd", 0.5, 60, "pa1", "pa2", 2, 5, 0), ("xrppb", "rppd", 0.5, 60, "pb1", "pb2", 6, 8, 1),
+    ("xrf", "rhigh", 0.5, 15, "o3", "x2", 5, 6, -1),
+    ("xra", "rppd", 0.5, 28, "o1a", "c1", 4, 7, -2), ("xrb1", "rppd", 0.5, 28, "o1b", "c1", 4, 7, -3),
+    ("xrc", "rppd", 1, 10, "c1", "vss", 7, 8, -1),
 ]
 ZCD_CAP_X = 100.0
 
@@ -688,13 +690,14 @@ def draw_gates(canvas, lanes, slots, y):
     return start, end
 
 
-def draw_resistors(canvas, kit, lanes, y0, gaps):
-    """Straight resistors stacked in levels above the lanes, joined on Metal1 to risers in the gaps."""
+def draw_resistors(canvas, kit, lanes, above, below, gaps):
+    """Straight resistors stacked in levels above the lanes (level 0 up) or below the devices (level -1
+    down), joined on Metal1 to risers in the gaps."""
     for _, pcell, w, l, first, second, left_gap, right_gap, level in ZCD_RESISTORS:
         left, right = gaps.take(left_gap), gaps.take(right_gap)
         x = left + 1.2
         assert x + l + 1.2 <= right, "no room for %s between gaps %d and %d" % (pcell, left_gap, right_gap)
-        y = y0 + level * 2.0 + w
+        y = above + level * 2.0 + w if level >= 0 else below + (level + 1) * 2.0
         canvas.place(kit.get(pcell, w="%gu" % w, l="%gu" % l), x, y, rotation=-1.5707963267948966)
         centre = y - w / 2
         canvas.hwire("Metal1", left, x - 0.3, centre)
@@ -738,25 +741,28 @@ def draw_zcd(kit, path):
     gaps = Gaps()
     gaps.add(1.0, 6.2)
 
-    def device(kind, w, l, ng, gate, even, odd, tie=None):
+    # groups of short devices are lifted to the top of the row, which shortens their risers
+    def device(kind, w, l, ng, gate, even, odd, tie=None, lift=0.0):
         x = slots.take(ng * (l + 0.38) + 0.3 + 1.8) + 0.9
-        pins = mos(canvas, kit, lanes, kind, x, row_y, w, l, ng, gate, even, odd)
+        y = row_y + lift
+        pins = mos(canvas, kit, lanes, kind, x, y, w, l, ng, gate, even, odd)
         if tie is not None and even == tie:
-            canvas.rect("Metal1", x - 0.9, row_y - 1.5, x - 0.5, pins["bar"])
+            canvas.rect("Metal1", x - 0.9, y - 1.5, x - 0.5, pins["bar"])
         return pins
 
     def well(group, kind, tie=None):
         left = group[0]["left"] - 0.5
         right = group[-1]["right"] + 0.5
+        y = group[0]["bottom"]
         tap = "ntap1" if kind == "pmos" else "ptap1"
-        canvas.place(kit.get(tap, w="%gu" % snap(right - left), l="1u"), left, row_y - 2.4)
+        canvas.place(kit.get(tap, w="%gu" % snap(right - left), l="1u"), left, y - 2.4)
         if tie is not None:
             column = gaps.take(len(gaps.columns) - 1)
-            canvas.hwire("Metal1", column, left + 0.5, row_y - 1.9)
-            lanes.rise(tie, column, row_y - 1.9)
+            canvas.hwire("Metal1", column, left + 0.5, y - 1.9)
+            lanes.rise(tie, column, y - 1.9)
         if kind == "pmos":
             top = max(pins["top"] for pins in group)
-            canvas.rect("NWell", left - 0.3, row_y - 2.7, right + 0.3, top + 0.31)
+            canvas.rect("NWell", left - 0.3, y - 2.7, right + 0.3, top + 0.31)
         gaps.add(slots.x - 1.0, slots.x + 4.2)
         slots.x += 4.0
 
@@ -790,7 +796,7 @@ def draw_zcd(kit, path):
                 group.append(device("pmos", 8, 0.4, 1, tail, tail, tail, tail))
             else:
                 gate = x_net if item == 1 else "vzc"
-                group.append(device("pmos", 8, 0.4, 1, gate, tail, drains[item - 1], tail))
+                group.append(device("pmos", 16, 0.4, 2, gate, tail, drains[item - 1], tail))
         well(group, "pmos")
 
     pair("ta", "vxa", ("pa1", "pa2"))
@@ -801,27 +807,28 @@ def draw_zcd(kit, path):
         group.append(device("pmos", 4, 0.13, 1, gate, source, drain))
     # no switch has a terminal on vdd, so the tap takes a riser of its own
     well(group, "pmos", tie="vdd")
-    well([device("pmos", 6, 0.3, 1, "o1a", "s2", "d3", "s2"),
-          device("pmos", 6, 0.3, 1, "o1b", "s2", "x2", "s2")], "pmos")
-    well([device("nmos", 2, 0.5, 1, "d3", "vss", "d3", "vss"),
-          device("nmos", 2, 0.5, 1, "d3", "vss", "x2", "vss"),
-          device("nmos", 0.5, 0.3, 1, "x2", "vss", "o3", "vss"),
-          device("nmos", 1, 0.3, 1, "o3", "vss", "o4", "vss")], "nmos")
-    well([device("pmos", 1, 0.3, 1, "x2", "vdd", "o3", "vdd"),
-          device("pmos", 2, 0.3, 1, "o3", "vdd", "o4", "vdd")], "pmos")
-    draw_gates(canvas, lanes, slots, row_y)
+    well([device("pmos", 6, 0.3, 1, "o1a", "s2", "d3", "s2", lift=2.0),
+          device("pmos", 6, 0.3, 1, "o1b", "s2", "x2", "s2", lift=2.0)], "pmos")
+    well([device("nmos", 2, 0.5, 1, "d3", "vss", "d3", "vss", lift=6.0),
+          device("nmos", 2, 0.5, 1, "d3", "vss", "x2", "vss", lift=6.0),
+          device("nmos", 0.5, 0.3, 1, "x2", "vss", "o3", "vss", lift=6.0),
+          device("nmos", 1, 0.3, 1, "o3", "vss", "o4", "vss", lift=6.0)], "nmos")
+    well([device("pmos", 1, 0.3, 1, "x2", "vdd", "o3", "vdd", lift=6.0),
+          device("pmos", 2, 0.3, 1, "o3", "vdd", "o4", "vdd", lift=6.0)], "pmos")
+    draw_gates(canvas, lanes, slots, row_y + 4.0)
     gaps.add(slots.x - 1.0, slots.x + 4.2)
     slots.x += 4.0
     pair("tb", "vxb", ("pb1", "pb2"))
 
-    # resistors above the lanes
-    draw_resistors(canvas, kit, lanes, 2.0, gaps)
+    # resistors
+    draw_resistors(canvas, kit, lanes, 2.0, row_y - 4.5, gaps)
 
     lanes.draw()
     for net in ZCD_PORTS:
         canvas.label("Metal2", net, min(lanes.span[net]), lanes.y[net])
     canvas.library(path)
     return canvas
+
 
 def main():
     parser = argparse.ArgumentParser(description="draws the Onez core cells from the kit's PCells")
