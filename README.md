@@ -63,7 +63,7 @@ line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that 
 | Command | What it does |
 |---|---|
 | `make` | builds the logic views, then converts the 16 levels at tt and prints the codes and the INL |
-| `make layout` | draws `onez_isrc` and `onez_mdac` into `build/gds/` |
+| `make layout` | draws `onez_isrc`, `onez_mdac` and `onez_zcd` into `build/gds/` |
 | `make test` | what CI runs: the unit tests of the measurement code, the layout, `signoff run signoff/onez.toml`, then the configurations of the drawn cells |
 | `make extracted` | extracts the drawn cells and joins their parallel fingers into `build/merged/`, the netlists that `signoff/onez.toml` simulates |
 | `make crossings` | the crossing corners outside CI, on `crossings/crossings.toml` (see below) |
@@ -133,11 +133,12 @@ by `benches/blocks/tgen_timing.sp`, which CI runs as the `timing` bench.
 
 ## Layout
 
-`layout/onez_layout.py` draws `onez_isrc` and `onez_mdac` from the kit's PCells, which it makes one
-at a time through the `klayout` module of `$PYTHON_EXE` and places with gdstk 1.0.3 (`.ci/run`
-installs it). Each cell has its devices in rows below a stack of Metal2 lanes, one for each net, and
-every device terminal reaches its lane on its own Metal3 riser. `layout/snapshot.py` makes the
-pictures below from the GDS.
+`layout/onez_layout.py` draws `onez_isrc`, `onez_mdac` and `onez_zcd` from the kit's PCells,
+which it makes one at a time through the `klayout` module of `$PYTHON_EXE` and places with gdstk
+1.0.3 (`.ci/run` installs it). Each cell has its devices in rows below a stack of Metal2 lanes, one
+for each net, and every device terminal reaches its lane on its own Metal3 riser.
+`layout/snapshot.py` makes the pictures below from the GDS (several GDS files give one picture of
+the cells stacked).
 
 The current source has its 225 mirror fingers (3 um by 3 um) in five equal rows of 45. Each row is a
 palindrome around one reference finger, so every leg (`xmr`, `xm40`, `xmt0` to `xmt3`) has its
@@ -154,13 +155,34 @@ the lanes of `vx`, `n1` and `out` lie between supply and reference lanes.
 
 ![onez_mdac](doc/onez_mdac.png)
 
+The detector is one row of devices below its lanes, in signal order: the bias mirror with its
+cascodes, the PMOS bias and tails, pair A, the drain steering, the second stage, the threshold
+inverters, the kit gates and pair B. Each input pair sits in an n-well tied to its own tail, so the
+two pairs cannot share an array. Each pair is drawn as four two-finger units (8 um fingers sharing
+their drain) in the order ABBA between two dummy fingers. The mirror and its cascodes are split into
+two 4 um fingers each, placed 0123 3210 between dummies. The kit gates (`sg13g2_inv_1`, `inv_2`,
+`nand2_1`, `nor2_2`, `nand3_1`) are read from the kit's standard-cell GDS without their pin texts,
+and their rails are joined across the gaps that carry the pin risers. The resistors are straight.
+`xrb`, `xrppa` and `xrppb` lie above the lanes, while `xra` and `xrb1` (side by side), `xrc` and
+`xrf` lie below the row, nearer the low lanes of the fast nets. Every resistor end reaches its lane
+in a gap between two device groups, so no riser splits a matched group. The short groups of the
+second stage and the threshold inverters are raised to the top of the row, and the lanes of the
+pair drains and of the fast nets (`o1a` to `x2`) each have an empty lane beside them.
+
+![onez_zcd](doc/onez_zcd.png)
+
+The three cells on one scale:
+
+![drawn cells](doc/onez_cells.png)
+
 | Cell | Configuration | Area | Row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | `onez_isrc` | `signoff/onez_isrc.toml` | 20301 um2 | droop at code 15, 0.25 to 0.76 V, at most 0.5% | 0.168 | 0.497 | 0.224 |
 | `onez_mdac` | `signoff/onez_mdac.toml` | 41586 um2 | sampling on-resistance, worst of 0.25, 0.5 and 0.75 V, at most 100 ohm | 58.6 | 88.1 | 50.0 |
+| `onez_zcd` | `signoff/onez_zcd.toml` | 22971 um2 | delay from `vxa` crossing `vzc` to the fall of `ena` (ns), 20 V/us ramp, at most 3 ns | 2.05 | 2.83 | 1.30 |
 
 The figures are from `signoff run` of each configuration on the extracted netlists, where DRC and
-LVS pass. Both schematics have lost their estimated wire loads. The schematic alone gives 68.6 ohm
+LVS pass. The schematics have lost their estimated wire loads. The schematic alone gives 68.6 ohm
 at ss_cold for the MDAC row. The difference comes from the wiring on the boosted gate `gtrk` and on
 the two plates of its boost capacitor (34, 32 and 44 fF), which lowers the boost. The extracted
 wiring capacitance of the nodes that the schematic used to estimate is:
@@ -172,9 +194,26 @@ wiring capacitance of the nodes that the schematic used to estimate is:
 | MDAC `vx` | 10 | 79 | vss 39, vdd 23, out 5, n1 5 |
 | current source `out` | | 3.5 | s 2.3, enb 0.7 |
 
-Each configuration plants one layout fault. `tests/cases/layout_cascode_bar.patch` cuts the bar that
-joins the even columns of every multi-finger transistor at the middle column, which leaves half of
-the output cascode and of each steering switch open, and the droop row fails at every corner.
+The detector's schematic gives 1.37, 1.93 and 0.93 ns for its row. The layout adds about 0.7 ns at
+tt and 0.9 ns at ss_cold, spread over every stage: the pair drains, the preamplifier outputs
+(14.4 kohm loads), the second-stage output `x2` with its coupling to `o3` across the threshold
+inverter, and the inverter outputs. The extracted wiring capacitance of its signal nodes is:
+
+| Node | Extracted (fF) | Largest parts (fF) |
+|---|---|---|
+| `vxa` | 11.1 | ta 4.4, pa1 2.7, vss 2.2, vzc 1.5 |
+| `vxb` | 11.0 | tb 4.9, pb1 2.5, vss 2.0, vzc 1.6 |
+| `pa1` | 25.0 | ta 6.6, vss 5.5, vxa 2.7, sel 1.9 |
+| `o1a` | 18.3 | vss 5.6, o1b 4.3, selb 1.3, pb2 1.2 |
+| `o1b` | 16.3 | o1a 4.3, vss 3.1, s2 2.6, selb 1.2 |
+| `x2` | 8.2 | vss 4.0, o3 1.9, s2 0.8, vdd 0.6 |
+| `o3` | 8.4 | vss 4.0, x2 1.9, vdd 1.1, o4 1.0 |
+| `trip` | 3.3 | xfa 2.0, vss 0.6, vdd 0.3, n2 0.2 |
+
+The configurations of the current source and the MDAC each plant one layout fault, and the
+detector's plants none. `tests/cases/layout_cascode_bar.patch` cuts the bar that joins the even
+columns of every multi-finger transistor at the middle column, which leaves half of the output
+cascode and of each steering switch open, and the droop row fails at every corner.
 `tests/cases/layout_gate_lane.patch` runs the `gtrk` lane to the right edge of the MDAC, which
 passes DRC and LVS and fails the on-resistance row at ss_cold (114 ohm).
 
