@@ -591,8 +591,8 @@ ZCD_GATES = [  # instance, cell, pins; the cells on o4, t and n2 first
 ]
 ZCD_PORTS = ["vxa", "vxb", "vzc", "sel", "arm", "xfa", "xfb", "ibias", "ibsa", "ibsb", "ena", "enab", "enb",
              "enbb", "trip", "vdd", "vss"]
-# the fast nets of the second stage and the threshold inverters lie nearest the devices, with an empty
-# lane between any two of them: side by side they coupled several fF, which the gain multiplies
+# the fast nets of the second stage and the threshold inverters lie nearest the devices; they and the pair
+# drains each have an empty lane beside them, because side by side they coupled several fF
 ZCD_LANES = ["vdd", "vss", "ibias", "nb", "nx0", "nx1", "nx2", "nx3", "ibsa", "ibsb", "pb", "vxa", "vzc", "vxb",
              "ta", "tb", None, "pa1", None, "pa2", None, "pb1", None, "pb2", None, "sel", "selb", "xfa", "xfb",
              "xfab", "xfbb", "ena", "enab", "enb", "enbb", "trip", "arm", "armb", "c1", "o1a", None, "o1b", None,
@@ -635,12 +635,8 @@ def draw_gates(canvas, lanes, slots, y):
     library = stdcells("std")
     pitch = 0.8
     columns = []
-    placed = []
-    x = slots.take(0.0)
-    start = x
-    columns.append(("vdd", x, y + STDCELL_HEIGHT))
-    columns.append(("vss", x + pitch, y))
-    x += pitch
+    start = slots.take(0.0)
+    x = start + pitch
     for name, cell_name, nets in ZCD_GATES:
         pins = STDCELL_PINS[cell_name]
         cell = library[cell_name]
@@ -650,7 +646,6 @@ def draw_gates(canvas, lanes, slots, y):
         left_columns = [x + pitch * (index + 1) for index in range(len(lefts))]
         origin = (left_columns[-1] if left_columns else x) + 0.5
         canvas.place(cell, origin, y)
-        placed.append((origin, width))
         for (pin, px, py, _), column in zip(lefts, left_columns):
             columns.append((nets[pin], column, y + py, origin + px))
         x = origin + width + 0.5 - pitch
@@ -674,7 +669,7 @@ def draw_gates(canvas, lanes, slots, y):
     lanes.rise("vss", start + pitch, y, bottom="Metal3")
 
     # pins: via on the pin, Metal2 to the riser column, riser to the lane
-    for item in columns[2:]:
+    for item in columns:
         if len(item) == 4:
             net, column, py, px = item
             canvas.box("Via1", px, py, 0.19)
