@@ -608,10 +608,10 @@ MIRROR_DRAINS = ["nb", "ibsa", "ibsb", "pb"]
 # gap between two device groups (numbered from the left edge), so that no riser splits a matched group
 ZCD_RESISTORS = [  # name, PCell, w, l, first and second terminal, their gaps, level
     ("xrb", "rppd", 0.5, 38, "ibias", "nb", 0, 1, 0),
-    ("xrppa", "rppd", 0.5, 60, "pa1", "pa2", 2, 5, 0), ("xrppb", "rppd", 0.5, 60, "pb1", "pb2", 6, 8, 1),
-    ("xrf", "rhigh", 0.5, 15, "o3", "x2", 5, 6, -1),
+    ("xrppa", "rppd", 0.5, 60, "pa1", "pa2", 2, 4, 0), ("xrppb", "rppd", 0.5, 60, "pb1", "pb2", 3, 5, 1),
+    ("xrf", "rhigh", 0.5, 15, "o3", "x2", 6, 7, -1),
     ("xra", "rppd", 0.5, 28, "o1a", "c1", 4, 7, -2), ("xrb1", "rppd", 0.5, 28, "o1b", "c1", 4, 7, -3),
-    ("xrc", "rppd", 1, 10, "c1", "vss", 7, 8, -1),
+    ("xrc", "rppd", 1, 10, "c1", "vss", 8, 9, -1),
 ]
 ZCD_CAP_X = 100.0
 
@@ -689,7 +689,7 @@ def draw_resistors(canvas, kit, lanes, above, below, gaps):
     """Straight resistors stacked in levels above the lanes (level 0 up) or below the devices (level -1
     down), joined on Metal1 to risers in the gaps."""
     for _, pcell, w, l, first, second, left_gap, right_gap, level in ZCD_RESISTORS:
-        left, right = gaps.take(left_gap), gaps.take(right_gap)
+        left, right = gaps.take(left_gap), gaps.take(right_gap, last=True)
         x = left + 1.2
         assert x + l + 1.2 <= right, "no room for %s between gaps %d and %d" % (pcell, left_gap, right_gap)
         y = above + level * 2.0 + w if level >= 0 else below + (level + 1) * 2.0
@@ -710,8 +710,8 @@ class Gaps:
     def add(self, low, high):
         self.columns.append([low + 0.8 * (index + 1) for index in range(int((high - low) / 0.8 - 1))])
 
-    def take(self, gap):
-        return self.columns[gap].pop(0)
+    def take(self, gap, last=False):
+        return self.columns[gap].pop(-1 if last else 0)
 
 
 def draw_zcd(kit, path):
@@ -782,8 +782,8 @@ def draw_zcd(kit, path):
              device("pmos", 32, 0.5, 4, "pb", "vdd", "s2", "vdd")]
     well(group, "pmos")
 
-    # input pairs at both ends of the signal path: drain steering, second stage, threshold inverters and
-    # gates between them, so that the high-impedance nets (o1a, o1b, d3, x2, o3) stay short
+    # the drain steering between the two pairs, so that both paths see the same wiring, then the
+    # second stage, the threshold inverters and the gates
     def pair(tail, x_net, drains):
         group = []
         for item in PAIR_ORDER:
@@ -802,6 +802,7 @@ def draw_zcd(kit, path):
         group.append(device("pmos", 4, 0.13, 1, gate, source, drain))
     # no switch has a terminal on vdd, so the tap takes a riser of its own
     well(group, "pmos", tie="vdd")
+    pair("tb", "vxb", ("pb1", "pb2"))
     well([device("pmos", 6, 0.3, 1, "o1a", "s2", "d3", "s2", lift=2.0),
           device("pmos", 6, 0.3, 1, "o1b", "s2", "x2", "s2", lift=2.0)], "pmos")
     well([device("nmos", 2, 0.5, 1, "d3", "vss", "d3", "vss", lift=6.0),
@@ -812,8 +813,6 @@ def draw_zcd(kit, path):
           device("pmos", 2, 0.3, 1, "o3", "vdd", "o4", "vdd", lift=6.0)], "pmos")
     draw_gates(canvas, lanes, slots, row_y + 4.0)
     gaps.add(slots.x - 1.0, slots.x + 4.2)
-    slots.x += 4.0
-    pair("tb", "vxb", ("pb1", "pb2"))
 
     # resistors
     draw_resistors(canvas, kit, lanes, 2.0, row_y - 4.5, gaps)
