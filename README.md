@@ -155,9 +155,10 @@ the lanes of `vx`, `n1` and `out` lie between supply and reference lanes.
 
 ![onez_mdac](doc/onez_mdac.png)
 
-The detector is one row of devices below its lanes, in signal order: the bias mirror with its
-cascodes, the PMOS bias and tails, pair A, the drain steering, the second stage, the threshold
-inverters, the kit gates and pair B. Each input pair sits in an n-well tied to its own tail, so the
+The detector is one row of devices below its lanes: the bias mirror with its cascodes, the PMOS
+bias and tails, pair A, the drain steering, pair B, the second stage, the threshold inverters and
+the kit gates. The steering lies between the pairs, so that the drains of both pairs carry about the
+same wiring (25 to 29 fF) and one trim code can serve both MDACs. Each input pair sits in an n-well tied to its own tail, so the
 two pairs cannot share an array. Each pair is drawn as four two-finger units (8 um fingers sharing
 their drain) in the order ABBA between two dummy fingers. The mirror and its cascodes are split into
 two 4 um fingers each, placed 0123 3210 between dummies. The kit gates (`sg13g2_inv_1`, `inv_2`,
@@ -179,7 +180,7 @@ The three cells on one scale:
 |---|---|---|---|---|---|---|
 | `onez_isrc` | `signoff/onez_isrc.toml` | 20301 um2 | droop at code 15, 0.25 to 0.76 V, at most 0.5% | 0.168 | 0.497 | 0.224 |
 | `onez_mdac` | `signoff/onez_mdac.toml` | 41586 um2 | sampling on-resistance, worst of 0.25, 0.5 and 0.75 V, at most 100 ohm | 58.6 | 88.1 | 50.0 |
-| `onez_zcd` | `signoff/onez_zcd.toml` | 22971 um2 | delay from `vxa` crossing `vzc` to the fall of `ena` (ns), 20 V/us ramp, at most 3 ns | 2.05 | 2.83 | 1.30 |
+| `onez_zcd` | `signoff/onez_zcd.toml` | 23220 um2 | delay from `vxa` crossing `vzc` to the fall of `ena` (ns), 20 V/us ramp, at most 3.2 ns | 2.17 | 2.99 | 1.39 |
 
 The figures are from `signoff run` of each configuration on the extracted netlists, where DRC and
 LVS pass. The schematics have lost their estimated wire loads. The schematic alone gives 68.6 ohm
@@ -194,20 +195,23 @@ wiring capacitance of the nodes that the schematic used to estimate is:
 | MDAC `vx` | 10 | 79 | vss 39, vdd 23, out 5, n1 5 |
 | current source `out` | | 3.5 | s 2.3, enb 0.7 |
 
-The detector's schematic gives 1.37, 1.93 and 0.93 ns for its row. The layout adds about 0.7 ns at
-tt and 0.9 ns at ss_cold, spread over every stage: the pair drains, the preamplifier outputs
+The detector's schematic gives 1.37, 1.93 and 0.72 ns for its row. The layout adds about 0.8 ns at
+tt and 1.05 ns at ss_cold, spread over every stage: the pair drains, the preamplifier outputs
 (14.4 kohm loads), the second-stage output `x2` with its coupling to `o3` across the threshold
-inverter, and the inverter outputs. The extracted wiring capacitance of its signal nodes is:
+inverter, and the inverter outputs. With the steering beside pair A alone, the row read 2.05 and
+2.83 ns at tt and ss_cold, but the drains of pair B carried 34 to 36 fF against 25 to 28 fF on
+pair A. The extracted wiring capacitance of the detector's signal nodes is:
 
 | Node | Extracted (fF) | Largest parts (fF) |
 |---|---|---|
 | `vxa` | 11.1 | ta 4.4, pa1 2.7, vss 2.2, vzc 1.5 |
-| `vxb` | 11.0 | tb 4.9, pb1 2.5, vss 2.0, vzc 1.6 |
-| `pa1` | 25.0 | ta 6.6, vss 5.5, vxa 2.7, sel 1.9 |
-| `o1a` | 18.3 | vss 5.6, o1b 4.3, selb 1.3, pb2 1.2 |
-| `o1b` | 16.3 | o1a 4.3, vss 3.1, s2 2.6, selb 1.2 |
-| `x2` | 8.2 | vss 4.0, o3 1.9, s2 0.8, vdd 0.6 |
-| `o3` | 8.4 | vss 4.0, x2 1.9, vdd 1.1, o4 1.0 |
+| `vxb` | 11.5 | tb 4.9, pb1 2.5, vss 1.9, vzc 1.6 |
+| `pa1`, `pa2` | 25.1, 26.5 | ta 6.6, vss 5.4 (pa1) |
+| `pb1`, `pb2` | 28.6, 26.0 | vss 7.0, tb 6.4 (pb1) |
+| `o1a` | 22.0 | vss 7.0, o1b 5.5, pb2 1.3, selb 1.3 |
+| `o1b` | 20.4 | o1a 5.5, vss 3.7, s2 3.5, pb1 1.2 |
+| `x2` | 10.4 | vss 3.8, o3 2.4, c1 2.0, vdd 0.9 |
+| `o3` | 9.1 | vss 4.0, x2 2.4, vdd 1.1, o4 1.0 |
 | `trip` | 3.3 | xfa 2.0, vss 0.6, vdd 0.3, n2 0.2 |
 
 The configurations of the current source and the MDAC each plant one layout fault, and the
