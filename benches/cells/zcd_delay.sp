@@ -52,6 +52,7 @@ ctrip trip 0 10f
 .control
 set num_threads=1
 save v(vxa) v(ena) v(vdd)
+* without the 20 ps step limit, ss_cold stopped at the end time with "timestep too small"
 tran 5p 26n 0 20p
 meas tran tx when v(vxa)=0.475 rise=1 from=8n
 meas tran vsup find v(vdd) at=1n
