@@ -214,6 +214,23 @@ pair A. The extracted wiring capacitance of the detector's signal nodes is:
 | `o3` | 9.1 | vss 4.0, x2 2.4, vdd 1.1, o4 1.0 |
 | `trip` | 3.3 | xfa 2.0, vss 0.6, vdd 0.3, n2 0.2 |
 
+The stage bench at tt (`ONEZ_PROCESSES=2 signoff sim signoff/onez.toml stage --corner tt`) was run
+once with the detector extracted and once with it on its schematic, `onez_mdac` and `onez_isrc`
+extracted in both. The detector's added delay shows as overshoot, 18 mV more offset at code 8, and
+the trim search takes it back by lowering the charging current to code 3, the lowest code that
+`trim_range` allows. The transfer then takes 17.6 ns in place of 10.6 ns, and the history row is
+missed.
+
+| Figure | Detector extracted | Detector schematic |
+|---|---|---|
+| trim code | 3 | 9 |
+| offset at code 8 (mV) | 16.6 | -1.67 |
+| offset, A and B (mV) | -0.27, 1.66 | 0.09, 0.28 |
+| residue error, A and B (mV) | 0.33, 0.32 | 0.37, 0.44 |
+| transfer, A and B (ns) | 17.6, 16.5 | 10.6, 9.9 |
+| history (mV) | 0.365 | 0.191 |
+| CPU | 27.5 min | 26.1 min |
+
 The configurations of the current source and the MDAC each plant one layout fault, and the
 detector's plants none. `tests/cases/layout_cascode_bar.patch` cuts the bar that joins the even
 columns of every multi-finger transistor at the middle column, which leaves half of the output
