@@ -609,12 +609,16 @@ ZCD_GATES = [  # instance, cell, pins; the cells on o4, t and n2 first
 ]
 ZCD_PORTS = ["vxa", "vxb", "vzc", "sel", "arm", "xfa", "xfb", "ibias", "ibsa", "ibsb", "ena", "enab", "enb",
              "enbb", "trip", "vdd", "vss"]
-# the fast nets of the second stage and the threshold inverters lie nearest the devices; they and the pair
-# drains each have an empty lane beside them, because side by side they coupled several fF
+# long lanes above the row: bias, supplies, inputs and the pair drains, each drain with an empty lane beside it
 ZCD_LANES = ["vdd", "vss", "ibias", "nb", "nx0", "nx1", "nx2", "nx3", "ibsa", "ibsb", "pb", "vxa", "vzc", "vxb",
-             "ta", "tb", None, "pa1", None, "pa2", None, "pb1", None, "pb2", None, "sel", "selb", "xfa", "xfb",
-             "xfab", "xfbb", "ena", "enab", "enb", "enbb", "trip", "arm", "armb", "c1", "o1a", None, "o1b", None,
-             "s2", None, "d3", None, "t", None, "n2", None, "o4", None, "o3", None, "x2"]
+             "ta", "tb", None, "pa1", None, "pa2", None, "pb1", None, "pb2", None, "sel", "selb"]
+# short lanes between the row and the signal path below it, the preamp outputs nearest the steering and the
+# fast nets nearest their devices, each with an empty lane beside it, because side by side they coupled
+# several fF; vdd, vss, sel and selb join their long lanes past the right end of the row
+ZCD_LOCAL_LANES = ["s2", "c1", "o1a", None, "o1b", None, "vdd", "vss", "sel", "selb", "xfa", "xfb", "xfab",
+                   "xfbb", "arm", "armb", "ena", "enab", "enb", "enbb", "trip", None, "d3", None, "t", None, "n2",
+                   None, "o4", None, "o3", None, "x2"]
+ZCD_BRIDGES = ["vdd", "vss", "sel", "selb"]
 # each input pair sits in a well of its own, because the bodies are tied to the tails (ta and tb),
 # so the two pairs get a common centroid each: two-finger units in the order abba between dummies,
 # where each unit shares its drain between its fingers
@@ -622,14 +626,11 @@ PAIR_ORDER = ["dummy", 1, 2, 2, 1, "dummy"]
 # the mirror and its cascodes split into two 4 um fingers each, mirrored around the middle
 MIRROR_ORDER = ["dummy", 0, 1, 2, 3, 3, 2, 1, 0, "dummy"]
 MIRROR_DRAINS = ["nb", "ibsa", "ibsb", "pb"]
-# resistors above the lanes, or below the devices where they load a fast net, each end on a riser in the
-# gap between two device groups (numbered from the left edge), so that no riser splits a matched group
+# resistors above the lanes, each end on a riser in the gap between two device groups (numbered from the
+# left edge), so that no riser splits a matched group
 ZCD_RESISTORS = [  # name, PCell, w, l, first and second terminal, their gaps, level
     ("xrb", "rppd", 0.5, 38, "ibias", "nb", 0, 1, 0),
     ("xrppa", "rppd", 0.5, 60, "pa1", "pa2", 2, 4, 0), ("xrppb", "rppd", 0.5, 60, "pb1", "pb2", 3, 5, 1),
-    ("xrf", "rhigh", 0.5, 15, "o3", "x2", 6, 7, -1),
-    ("xra", "rppd", 0.5, 28, "o1a", "c1", 4, 7, -2), ("xrb1", "rppd", 0.5, 28, "o1b", "c1", 4, 7, -3),
-    ("xrc", "rppd", 1, 10, "c1", "vss", 8, 9, -1),
 ]
 ZCD_CAP_X = 100.0
 
@@ -703,20 +704,23 @@ def draw_gates(canvas, lanes, slots, y):
     return start, end
 
 
-def draw_resistors(canvas, kit, lanes, above, below, gaps):
-    """Straight resistors stacked in levels above the lanes (level 0 up) or below the devices (level -1
-    down), joined on Metal1 to risers in the gaps."""
+def resistor(canvas, kit, lanes, pcell, w, l, first, second, left, right, y):
+    """A straight resistor between two riser columns, its top edge at y, joined to them on Metal1."""
+    x = left + 1.2
+    assert x + l + 1.2 <= right, "no room for %s %g um between %.3f and %.3f" % (pcell, l, left, right)
+    canvas.place(kit.get(pcell, w="%gu" % w, l="%gu" % l), x, y, rotation=-1.5707963267948966)
+    centre = y - w / 2
+    canvas.hwire("Metal1", left, x - 0.3, centre)
+    canvas.hwire("Metal1", x + l + 0.3, right, centre)
+    lanes.rise(first, left, centre)
+    lanes.rise(second, right, centre)
+
+
+def draw_resistors(canvas, kit, lanes, above, gaps):
+    """Straight resistors stacked in levels above the lanes, joined to risers in the gaps."""
     for _, pcell, w, l, first, second, left_gap, right_gap, level in ZCD_RESISTORS:
         left, right = gaps.take(left_gap), gaps.take(right_gap, last=True)
-        x = left + 1.2
-        assert x + l + 1.2 <= right, "no room for %s between gaps %d and %d" % (pcell, left_gap, right_gap)
-        y = above + level * 2.0 + w if level >= 0 else below + (level + 1) * 2.0
-        canvas.place(kit.get(pcell, w="%gu" % w, l="%gu" % l), x, y, rotation=-1.5707963267948966)
-        centre = y - w / 2
-        canvas.hwire("Metal1", left, x - 0.3, centre)
-        canvas.hwire("Metal1", x + l + 0.3, right, centre)
-        lanes.rise(first, left, centre)
-        lanes.rise(second, right, centre)
+        resistor(canvas, kit, lanes, pcell, w, l, first, second, left, right, above + level * 2.0 + w)
 
 
 class Gaps:
@@ -732,10 +736,26 @@ class Gaps:
         return self.columns[gap].pop(-1 if last else 0)
 
 
-def draw_zcd(kit, path):
+class Stacks:
+    """Lane stacks that share one riser check; a net rises to the first stack that has it."""
+
+    def __init__(self, *stacks):
+        self.stacks = stacks
+        for stack in stacks[1:]:
+            stack.risers = stacks[0].risers
+
+    def rise(self, net, x, y, bottom="Metal1"):
+        next(stack for stack in self.stacks if net in stack.y).rise(net, x, y, bottom)
+
+
+def draw_zcd(kit, path, offset=0.0):
     canvas = Canvas("onez_zcd")
     lanes = Lanes(canvas, ZCD_LANES, 0.0)
     bottom = min(lanes.y.values())
+    row_y = bottom - 11.0
+    local = Lanes(canvas, ZCD_LOCAL_LANES, row_y - 8.5)
+    router = Stacks(lanes, local)
+    fast_y = min(local.y.values()) - 8.1
 
     # pb capacitor above the lanes, over the bias group
     cap_x, cap_y, cap = ZCD_CAP_X, 4.0, 10.0
@@ -748,22 +768,20 @@ def draw_zcd(kit, path):
     lanes.rise("pb", cap_x + cap - 2.0, cap_y - 3.0, bottom="Metal3")
     reserved = [cap_x + 1.5, cap_x + cap - 2.0]
 
-    # below the lanes, one row in signal order: every device has its own span, so risers never cross
-    row_y = bottom - 11.0
+    # every device has its own span in its row, so risers never cross
     slots = Slots(6.0, reserved=[(x - 0.3, x + 0.3) for x in reserved])
     gaps = Gaps()
     gaps.add(1.0, 6.2)
 
-    # groups of short devices are lifted to the top of the row, which shortens their risers
-    def device(kind, w, l, ng, gate, even, odd, tie=None, lift=0.0):
+    # groups of short devices are lifted to the top of their row, which shortens their risers
+    def device(slots, lanes, y, kind, w, l, ng, gate, even, odd, tie=None, lift=0.0):
         x = slots.take(ng * (l + 0.38) + 0.3 + 1.8) + 0.9
-        y = row_y + lift
-        pins = mos(canvas, kit, lanes, kind, x, y, w, l, ng, gate, even, odd)
+        pins = mos(canvas, kit, lanes, kind, x, y + lift, w, l, ng, gate, even, odd)
         if tie is not None and even == tie:
-            canvas.rect("Metal1", x - 0.9, y - 1.5, x - 0.5, pins["bar"])
+            canvas.rect("Metal1", x - 0.9, y + lift - 1.5, x - 0.5, pins["bar"])
         return pins
 
-    def well(group, kind, tie=None):
+    def well(slots, gaps, lanes, group, kind, tie=None):
         left = group[0]["left"] - 0.5
         right = group[-1]["right"] + 0.5
         y = group[0]["bottom"]
@@ -779,65 +797,94 @@ def draw_zcd(kit, path):
         gaps.add(slots.x - 1.0, slots.x + 4.2)
         slots.x += 4.0
 
+    def row(*args, **options):
+        return device(slots, router, row_y, *args, **options)
+
     # nmos bias mirror and cascodes
     group = []
     for item in MIRROR_ORDER:
         if item == "dummy":
-            group.append(device("nmos", 4, 2, 1, "vss", "vss", "vss", "vss"))
+            group.append(row("nmos", 4, 2, 1, "vss", "vss", "vss", "vss"))
         else:
-            group.append(device("nmos", 4, 2, 1, "nb", "vss", "nx%d" % item, "vss"))
+            group.append(row("nmos", 4, 2, 1, "nb", "vss", "nx%d" % item, "vss"))
     for item in MIRROR_ORDER:
         if item == "dummy":
-            group.append(device("nmos", 4, 0.5, 1, "vss", "vss", "vss", "vss"))
+            group.append(row("nmos", 4, 0.5, 1, "vss", "vss", "vss", "vss"))
         else:
-            group.append(device("nmos", 4, 0.5, 1, "ibias", "nx%d" % item, MIRROR_DRAINS[item]))
-    well(group, "nmos")
+            group.append(row("nmos", 4, 0.5, 1, "ibias", "nx%d" % item, MIRROR_DRAINS[item]))
+    well(slots, gaps, router, group, "nmos")
 
     # pmos bias diode and tails
-    group = [device("pmos", 16, 0.5, 2, "pb", "vdd", "pb", "vdd"),
-             device("pmos", 48, 0.5, 6, "pb", "vdd", "ta", "vdd"),
-             device("pmos", 48, 0.5, 6, "pb", "vdd", "tb", "vdd"),
-             device("pmos", 32, 0.5, 4, "pb", "vdd", "s2", "vdd")]
-    well(group, "pmos")
+    group = [row("pmos", 16, 0.5, 2, "pb", "vdd", "pb", "vdd"),
+             row("pmos", 48, 0.5, 6, "pb", "vdd", "ta", "vdd"),
+             row("pmos", 48, 0.5, 6, "pb", "vdd", "tb", "vdd"),
+             row("pmos", 32, 0.5, 4, "pb", "vdd", "s2", "vdd")]
+    well(slots, gaps, router, group, "pmos")
 
-    # the drain steering between the two pairs, so that both paths see the same wiring, then the
-    # second stage, the threshold inverters and the gates
+    # the drain steering between the two pairs, so that both paths see the same wiring
     def pair(tail, x_net, drains):
         group = []
         for item in PAIR_ORDER:
             if item == "dummy":
-                group.append(device("pmos", 8, 0.4, 1, tail, tail, tail, tail))
+                group.append(row("pmos", 8, 0.4, 1, tail, tail, tail, tail))
             else:
                 gate = x_net if item == 1 else "vzc"
-                group.append(device("pmos", 16, 0.4, 2, gate, tail, drains[item - 1], tail))
-        well(group, "pmos")
+                group.append(row("pmos", 16, 0.4, 2, gate, tail, drains[item - 1], tail))
+        well(slots, gaps, router, group, "pmos")
 
     pair("ta", "vxa", ("pa1", "pa2"))
+    steering = slots.x
     group = []
     for gate, source, drain in (("sel", "pa1", "o1a"), ("sel", "pa2", "o1b"), ("selb", "pa1", "vss"),
                                 ("selb", "pa2", "vss"), ("selb", "pb1", "o1a"), ("selb", "pb2", "o1b"),
                                 ("sel", "pb1", "vss"), ("sel", "pb2", "vss")):
-        group.append(device("pmos", 4, 0.13, 1, gate, source, drain))
+        group.append(row("pmos", 4, 0.13, 1, gate, source, drain))
     # no switch has a terminal on vdd, so the tap takes a riser of its own
-    well(group, "pmos", tie="vdd")
+    well(slots, gaps, router, group, "pmos", tie="vdd")
+    steering_end = group[-1]["right"]
     pair("tb", "vxb", ("pb1", "pb2"))
-    well([device("pmos", 6, 0.3, 1, "o1a", "s2", "d3", "s2", lift=2.0),
-          device("pmos", 6, 0.3, 1, "o1b", "s2", "x2", "s2", lift=2.0)], "pmos")
-    well([device("nmos", 2, 0.5, 1, "d3", "vss", "d3", "vss", lift=6.0),
-          device("nmos", 2, 0.5, 1, "d3", "vss", "x2", "vss", lift=6.0),
-          device("nmos", 0.5, 0.3, 1, "x2", "vss", "o3", "vss", lift=6.0),
-          device("nmos", 1, 0.3, 1, "o3", "vss", "o4", "vss", lift=6.0)], "nmos")
-    well([device("pmos", 1, 0.3, 1, "x2", "vdd", "o3", "vdd", lift=6.0),
-          device("pmos", 2, 0.3, 1, "o3", "vdd", "o4", "vdd", lift=6.0)], "pmos")
-    draw_gates(canvas, lanes, slots, row_y + 4.0)
-    gaps.add(slots.x - 1.0, slots.x + 4.2)
+    draw_resistors(canvas, kit, lanes, 2.0, gaps)
 
-    # resistors
-    draw_resistors(canvas, kit, lanes, 2.0, row_y - 4.5, gaps)
+    # preamp loads between the row and the short lanes, beside the steering, their o1a and o1b ends
+    # nearest it
+    below = row_y - 4.5
+    column = steering_end + 1.0
+    resistor(canvas, kit, local, "rppd", 0.5, 28, "o1a", "c1", column, column + 30.4, below)
+    resistor(canvas, kit, local, "rppd", 0.5, 28, "o1b", "c1", column + 0.8, column + 31.2, below - 2.0)
+    resistor(canvas, kit, local, "rppd", 1, 10, "c1", "vss", column + 32.0, column + 44.4, below)
+
+    # vdd, vss, sel and selb from the short lanes up to the long ones, past the row and the loads
+    bridge = max(slots.x, column + 44.4) + 1.0
+    for index, net in enumerate(ZCD_BRIDGES):
+        lanes.rise(net, bridge + 0.8 * index, local.y[net], bottom="Metal2")
+        local.span[net].append(bridge + 0.8 * index)
+
+    # signal path below the short lanes, under the steering: second stage, threshold inverters, gates
+    fast = Slots(steering + offset)
+    fast_gaps = Gaps()
+
+    def chain(*args, **options):
+        return device(fast, local, fast_y, *args, **options)
+
+    well(fast, fast_gaps, local, [chain("pmos", 6, 0.3, 1, "o1a", "s2", "d3", "s2"),
+                                  chain("pmos", 6, 0.3, 1, "o1b", "s2", "x2", "s2")], "pmos")
+    well(fast, fast_gaps, local, [chain("nmos", 2, 0.5, 1, "d3", "vss", "d3", "vss", lift=4.0),
+                                  chain("nmos", 2, 0.5, 1, "d3", "vss", "x2", "vss", lift=4.0),
+                                  chain("nmos", 0.5, 0.3, 1, "x2", "vss", "o3", "vss", lift=4.0),
+                                  chain("nmos", 1, 0.3, 1, "o3", "vss", "o4", "vss", lift=4.0)], "nmos")
+    well(fast, fast_gaps, local, [chain("pmos", 1, 0.3, 1, "x2", "vdd", "o3", "vdd", lift=4.0),
+                                  chain("pmos", 2, 0.3, 1, "o3", "vdd", "o4", "vdd", lift=4.0)], "pmos")
+    draw_gates(canvas, local, fast, fast_y + 2.2)
+
+    # threshold feedback resistor below the inverters
+    resistor(canvas, kit, local, "rhigh", 0.5, 15, "x2", "o3", fast_gaps.take(0, last=True),
+             fast_gaps.take(2), fast_y - 4.5)
 
     lanes.draw()
+    local.draw()
     for net in ZCD_PORTS:
-        canvas.label("Metal2", net, min(lanes.span[net]), lanes.y[net])
+        stack = lanes if lanes.span.get(net) else local
+        canvas.label("Metal2", net, min(stack.span[net]), stack.y[net])
     canvas.library(path)
     return canvas
 
