@@ -615,9 +615,10 @@ ZCD_LANES = ["vdd", "vss", "ibias", "nb", "nx0", "nx1", "nx2", "nx3", "ibsa", "i
 # short lanes between the row and the signal path below it, the preamp outputs nearest the steering and the
 # fast nets nearest their devices, each with an empty lane beside it, because side by side they coupled
 # several fF; vdd, vss, sel and selb join their long lanes past the right end of the row
-ZCD_LOCAL_LANES = ["s2", "c1", "o1a", None, "o1b", None, "vdd", "vss", "sel", "selb", "xfa", "xfb", "xfab",
-                   "xfbb", "arm", "armb", "ena", "enab", "enb", "enbb", "trip", None, "d3", None, "t", None, "n2",
-                   None, "o4", None, "o3", None, "x2"]
+ZCD_LOCAL_LANES = ["s2", "c1", "o1a", None, "o1b", None, "vdd", "vss", "sel", "selb", None, "d3", None, "t",
+                   None, "n2", None, "o4", None, "o3", None, "x2"]
+# the gates' own inputs and outputs below them, which keeps the short lanes short
+ZCD_GATE_LANES = ["xfa", "xfb", "xfab", "xfbb", "arm", "armb", "ena", "enab", "enb", "enbb", "trip"]
 ZCD_BRIDGES = ["vdd", "vss", "sel", "selb"]
 # each input pair sits in a well of its own, because the bodies are tied to the tails (ta and tb),
 # so the two pairs get a common centroid each: two-finger units in the order abba between dummies,
@@ -756,6 +757,8 @@ def draw_zcd(kit, path, offset=0.0):
     local = Lanes(canvas, ZCD_LOCAL_LANES, row_y - 8.5)
     router = Stacks(lanes, local)
     fast_y = min(local.y.values()) - 8.1
+    gate_lanes = Lanes(canvas, ZCD_GATE_LANES, fast_y + 0.5)
+    gate_router = Stacks(local, gate_lanes)
 
     # pb capacitor above the lanes, over the bias group
     cap_x, cap_y, cap = ZCD_CAP_X, 4.0, 10.0
@@ -874,16 +877,16 @@ def draw_zcd(kit, path, offset=0.0):
                                   chain("nmos", 1, 0.3, 1, "o3", "vss", "o4", "vss", lift=4.0)], "nmos")
     well(fast, fast_gaps, local, [chain("pmos", 1, 0.3, 1, "x2", "vdd", "o3", "vdd", lift=4.0),
                                   chain("pmos", 2, 0.3, 1, "o3", "vdd", "o4", "vdd", lift=4.0)], "pmos")
-    draw_gates(canvas, local, fast, fast_y + 2.2)
+    draw_gates(canvas, gate_router, fast, fast_y + 2.2)
 
     # threshold feedback resistor below the inverters
-    resistor(canvas, kit, local, "rhigh", 0.5, 15, "x2", "o3", fast_gaps.take(0, last=True),
-             fast_gaps.take(2), fast_y - 4.5)
+    resistor(canvas, kit, local, "rhigh", 0.5, 15, "x2", "o3", fast_gaps.take(0),
+             fast_gaps.take(1, last=True), fast_y - 4.5)
 
-    lanes.draw()
-    local.draw()
+    for stack in (lanes, local, gate_lanes):
+        stack.draw()
     for net in ZCD_PORTS:
-        stack = lanes if lanes.span.get(net) else local
+        stack = next(stack for stack in (lanes, local, gate_lanes) if stack.span.get(net))
         canvas.label("Metal2", net, min(stack.span[net]), stack.y[net])
     canvas.library(path)
     return canvas
