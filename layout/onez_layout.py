@@ -615,10 +615,11 @@ ZCD_LANES = ["vdd", "vss", "ibias", "nb", "nx0", "nx1", "nx2", "nx3", "ibsa", "i
 # short lanes between the row and the signal path below it, the preamp outputs nearest the steering and the
 # fast nets nearest their devices, each with an empty lane beside it, because side by side they coupled
 # several fF; vdd, vss, sel and selb join their long lanes past the right end of the row
-ZCD_LOCAL_LANES = ["s2", "c1", "o1a", None, "o1b", None, "vdd", "vss", "sel", "selb", None, "d3", None, "t",
-                   None, "n2", None, "o4", None, "o3", None, "x2"]
-# the gates' own inputs and outputs below them, which keeps the short lanes short
-ZCD_GATE_LANES = ["xfa", "xfb", "xfab", "xfbb", "arm", "armb", "ena", "enab", "enb", "enbb", "trip"]
+ZCD_LOCAL_LANES = ["s2", "c1", "o1a", None, "o1b", None, "vdd", "vss", "sel", "selb", None, "d3", None, "o4",
+                   None, "o3", None, "x2"]
+# the latch and the gates' own inputs and outputs below the gates, which keeps the short lanes short
+ZCD_GATE_LANES = ["t", None, "n2", None, "xfa", "xfb", "xfab", "xfbb", "arm", "armb", "ena", "enab", "enb", "enbb",
+                  "trip"]
 ZCD_BRIDGES = ["vdd", "vss", "sel", "selb"]
 # each input pair sits in a well of its own, because the bodies are tied to the tails (ta and tb),
 # so the two pairs get a common centroid each: two-finger units in the order abba between dummies,
@@ -879,9 +880,9 @@ def draw_zcd(kit, path, offset=0.0):
                                   chain("pmos", 2, 0.3, 1, "o3", "vdd", "o4", "vdd", lift=4.0)], "pmos")
     draw_gates(canvas, gate_router, fast, fast_y + 2.2)
 
-    # threshold feedback resistor below the inverters
+    # threshold feedback resistor under the lifted inverters
     resistor(canvas, kit, local, "rhigh", 0.5, 15, "x2", "o3", fast_gaps.take(0),
-             fast_gaps.take(1, last=True), fast_y - 4.5)
+             fast_gaps.take(1, last=True), fast_y - 0.5)
 
     for stack in (lanes, local, gate_lanes):
         stack.draw()
