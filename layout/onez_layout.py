@@ -785,7 +785,7 @@ def draw_zcd(kit, path, offset=0.0):
             canvas.rect("Metal1", x - 0.9, y + lift - 1.5, x - 0.5, pins["bar"])
         return pins
 
-    def well(slots, gaps, lanes, group, kind, tie=None):
+    def well(slots, gaps, lanes, group, kind, tie=None, space=4.0):
         left = group[0]["left"] - 0.5
         right = group[-1]["right"] + 0.5
         y = group[0]["bottom"]
@@ -798,8 +798,8 @@ def draw_zcd(kit, path, offset=0.0):
         if kind == "pmos":
             top = max(pins["top"] for pins in group)
             canvas.rect("NWell", left - 0.3, y - 2.7, right + 0.3, top + 0.31)
-        gaps.add(slots.x - 1.0, slots.x + 4.2)
-        slots.x += 4.0
+        gaps.add(slots.x - 1.0, slots.x + space + 0.2)
+        slots.x += space
 
     def row(*args, **options):
         return device(slots, router, row_y, *args, **options)
@@ -871,13 +871,15 @@ def draw_zcd(kit, path, offset=0.0):
         return device(fast, local, fast_y, *args, **options)
 
     well(fast, fast_gaps, local, [chain("pmos", 6, 0.3, 1, "o1a", "s2", "d3", "s2"),
-                                  chain("pmos", 6, 0.3, 1, "o1b", "s2", "x2", "s2")], "pmos")
+                                  chain("pmos", 6, 0.3, 1, "o1b", "s2", "x2", "s2")], "pmos", space=2.0)
     well(fast, fast_gaps, local, [chain("nmos", 2, 0.5, 1, "d3", "vss", "d3", "vss", lift=4.0),
                                   chain("nmos", 2, 0.5, 1, "d3", "vss", "x2", "vss", lift=4.0),
                                   chain("nmos", 0.5, 0.3, 1, "x2", "vss", "o3", "vss", lift=4.0),
-                                  chain("nmos", 1, 0.3, 1, "o3", "vss", "o4", "vss", lift=4.0)], "nmos")
+                                  chain("nmos", 1, 0.3, 1, "o3", "vss", "o4", "vss", lift=4.0)], "nmos",
+         space=2.0)
     well(fast, fast_gaps, local, [chain("pmos", 1, 0.3, 1, "x2", "vdd", "o3", "vdd", lift=4.0),
-                                  chain("pmos", 2, 0.3, 1, "o3", "vdd", "o4", "vdd", lift=4.0)], "pmos")
+                                  chain("pmos", 2, 0.3, 1, "o3", "vdd", "o4", "vdd", lift=4.0)], "pmos",
+         space=2.0)
     draw_gates(canvas, gate_router, fast, fast_y + 2.2)
 
     # threshold feedback resistor under the lifted inverters
