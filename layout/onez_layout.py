@@ -615,8 +615,8 @@ ZCD_LANES = ["vdd", "vss", "ibias", "nb", "nx0", "nx1", "nx2", "nx3", "ibsa", "i
 # short lanes between the row and the signal path below it, the preamp outputs nearest the steering and the
 # fast nets nearest their devices, each with an empty lane beside it, because side by side they coupled
 # several fF; vdd, vss, sel and selb join their long lanes past the right end of the row
-ZCD_LOCAL_LANES = ["s2", "c1", "o1a", None, "o1b", None, "vdd", "vss", "sel", "selb", None, "d3", None, "o4",
-                   None, "o3", None, "x2"]
+ZCD_LOCAL_LANES = ["s2", "c1", "o1a", None, None, "o1b", None, "vdd", "vss", "sel", "selb", None, "d3", None,
+                   "o4", None, None, "o3", None, None, "x2"]
 # the latch and the gates' own inputs and outputs below the gates, which keeps the short lanes short
 ZCD_GATE_LANES = ["t", None, "n2", None, "xfa", "xfb", "xfab", "xfbb", "arm", "armb", "ena", "enab", "enb", "enbb",
                   "trip"]
