@@ -113,8 +113,9 @@ class Canvas:
 class Lanes:
     """Horizontal Metal2 lanes, one a net, reached by Metal3 risers."""
 
-    def __init__(self, canvas, nets, top):
+    def __init__(self, canvas, nets, top, width=WIRE):
         self.canvas = canvas
+        self.width = width
         self.y = {net: top - index * LANE_PITCH for index, net in enumerate(nets) if net is not None}
         self.span = {net: [] for net in self.y}
         self.risers = []
@@ -123,7 +124,10 @@ class Lanes:
         """Riser from a pad at (x, y) on the bottom metal to the lane of net."""
         if bottom != "Metal3":
             self.canvas.via(x, y, bottom, "Metal3")
-        self.canvas.vwire("Metal3", x, y, self.y[net])
+        elif self.width < WIRE:
+            # a narrow riser alone would not enclose the via below it
+            self.canvas.box("Metal3", x, y, WIRE)
+        self.canvas.vwire("Metal3", x, y, self.y[net], width=self.width)
         self.canvas.via(x, self.y[net], "Metal2", "Metal3")
         self.span[net].append(x)
         self.risers.append((x, min(y, self.y[net]), max(y, self.y[net]), net))
@@ -131,7 +135,7 @@ class Lanes:
     def draw(self):
         for net, xs in self.span.items():
             if xs:
-                self.canvas.hwire("Metal2", min(xs), max(xs), self.y[net])
+                self.canvas.hwire("Metal2", min(xs), max(xs), self.y[net], width=self.width)
         risers = sorted(self.risers)
         for index, (x0, low0, high0, net0) in enumerate(risers):
             for x1, low1, high1, net1 in risers[index + 1:]:
@@ -755,10 +759,10 @@ def draw_zcd(kit, path, offset=0.0):
     lanes = Lanes(canvas, ZCD_LANES, 0.0)
     bottom = min(lanes.y.values())
     row_y = bottom - 11.0
-    local = Lanes(canvas, ZCD_LOCAL_LANES, row_y - 8.5)
+    local = Lanes(canvas, ZCD_LOCAL_LANES, row_y - 8.5, width=0.2)
     router = Stacks(lanes, local)
     fast_y = min(local.y.values()) - 8.1
-    gate_lanes = Lanes(canvas, ZCD_GATE_LANES, fast_y + 0.5)
+    gate_lanes = Lanes(canvas, ZCD_GATE_LANES, fast_y + 0.5, width=0.2)
     gate_router = Stacks(local, gate_lanes)
 
     # pb capacitor above the lanes, over the bias group
