@@ -756,7 +756,7 @@ class Stacks:
 
 def draw_zcd(kit, path, offset=0.0):
     canvas = Canvas("onez_zcd")
-    lanes = Lanes(canvas, ZCD_LANES, 0.0)
+    lanes = Lanes(canvas, ZCD_LANES, 0.0, width=0.2)
     bottom = min(lanes.y.values())
     row_y = bottom - 11.0
     local = Lanes(canvas, ZCD_LOCAL_LANES, row_y - 8.5, width=0.2)
