@@ -781,10 +781,11 @@ def draw_zcd(kit, path, offset=0.0):
     gaps = Gaps()
     gaps.add(1.0, 6.2)
 
-    # groups of short devices are lifted to the top of their row, which shortens their risers
-    def device(slots, lanes, y, kind, w, l, ng, gate, even, odd, tie=None, lift=0.0):
+    # groups of short devices are lifted to the top of their row, and the shortest devices in them
+    # rise further, which shortens their risers
+    def device(slots, lanes, y, kind, w, l, ng, gate, even, odd, tie=None, lift=0.0, rise=0.0):
         x = slots.take(ng * (l + 0.38) + 0.3 + 1.8) + 0.9
-        pins = mos(canvas, kit, lanes, kind, x, y + lift, w, l, ng, gate, even, odd)
+        pins = mos(canvas, kit, lanes, kind, x, y + lift + rise, w, l, ng, gate, even, odd)
         if tie is not None and even == tie:
             canvas.rect("Metal1", x - 0.9, y + lift - 1.5, x - 0.5, pins["bar"])
         return pins
@@ -792,7 +793,7 @@ def draw_zcd(kit, path, offset=0.0):
     def well(slots, gaps, lanes, group, kind, tie=None, space=4.0):
         left = group[0]["left"] - 0.5
         right = group[-1]["right"] + 0.5
-        y = group[0]["bottom"]
+        y = min(pins["bottom"] for pins in group)
         tap = "ntap1" if kind == "pmos" else "ptap1"
         canvas.place(kit.get(tap, w="%gu" % snap(right - left), l="1u"), left, y - 2.4)
         if tie is not None:
@@ -858,11 +859,11 @@ def draw_zcd(kit, path, offset=0.0):
     below = row_y - 4.5
     column = steering_end + 1.0
     resistor(canvas, kit, local, "rppd", 0.5, 28, "o1a", "c1", column, column + 30.4, below)
-    resistor(canvas, kit, local, "rppd", 0.5, 28, "o1b", "c1", column + 0.8, column + 31.2, below - 2.0)
-    resistor(canvas, kit, local, "rppd", 1, 10, "c1", "vss", column + 32.0, column + 44.4, below)
+    resistor(canvas, kit, local, "rppd", 0.5, 28, "o1b", "c1", column + 1.6, column + 32.0, below - 2.0)
+    resistor(canvas, kit, local, "rppd", 1, 10, "c1", "vss", column + 32.8, column + 45.2, below)
 
     # vdd, vss, sel and selb from the short lanes up to the long ones, past the row and the loads
-    bridge = max(slots.x, column + 44.4) + 1.0
+    bridge = max(slots.x, column + 45.2) + 1.0
     for index, net in enumerate(ZCD_BRIDGES):
         lanes.rise(net, bridge + 0.8 * index, local.y[net], bottom="Metal2")
         local.span[net].append(bridge + 0.8 * index)
@@ -878,10 +879,10 @@ def draw_zcd(kit, path, offset=0.0):
                                   chain("pmos", 6, 0.3, 1, "o1b", "s2", "x2", "s2")], "pmos", space=2.0)
     well(fast, fast_gaps, local, [chain("nmos", 2, 0.5, 1, "d3", "vss", "d3", "vss", lift=4.0),
                                   chain("nmos", 2, 0.5, 1, "d3", "vss", "x2", "vss", lift=4.0),
-                                  chain("nmos", 0.5, 0.3, 1, "x2", "vss", "o3", "vss", lift=4.0),
-                                  chain("nmos", 1, 0.3, 1, "o3", "vss", "o4", "vss", lift=4.0)], "nmos",
+                                  chain("nmos", 0.5, 0.3, 1, "x2", "vss", "o3", "vss", lift=4.0, rise=1.5),
+                                  chain("nmos", 1, 0.3, 1, "o3", "vss", "o4", "vss", lift=4.0, rise=1.0)], "nmos",
          space=2.0)
-    well(fast, fast_gaps, local, [chain("pmos", 1, 0.3, 1, "x2", "vdd", "o3", "vdd", lift=4.0),
+    well(fast, fast_gaps, local, [chain("pmos", 1, 0.3, 1, "x2", "vdd", "o3", "vdd", lift=4.0, rise=1.0),
                                   chain("pmos", 2, 0.3, 1, "o3", "vdd", "o4", "vdd", lift=4.0)], "pmos",
          space=2.0)
     draw_gates(canvas, gate_router, fast, fast_y + 2.2)
