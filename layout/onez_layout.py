@@ -854,16 +854,16 @@ def draw_zcd(kit, path, offset=0.0):
     pair("tb", "vxb", ("pb1", "pb2"))
     draw_resistors(canvas, kit, lanes, 2.0, gaps)
 
-    # preamp loads between the row and the short lanes, beside the steering, their o1a and o1b ends
-    # nearest it
+    # preamp loads between the row and the short lanes, under pair A, their o1a and o1b ends beside the
+    # steering
     below = row_y - 4.5
-    column = steering_end + 1.0
-    resistor(canvas, kit, local, "rppd", 0.5, 28, "o1a", "c1", column, column + 30.4, below)
-    resistor(canvas, kit, local, "rppd", 0.5, 28, "o1b", "c1", column + 1.6, column + 32.0, below - 2.0)
-    resistor(canvas, kit, local, "rppd", 1, 10, "c1", "vss", column + 32.8, column + 45.2, below)
+    column = steering - 0.6
+    resistor(canvas, kit, local, "rppd", 0.5, 28, "c1", "o1a", column - 30.4, column, below)
+    resistor(canvas, kit, local, "rppd", 0.5, 28, "c1", "o1b", column - 32.0, column - 1.6, below - 2.0)
+    resistor(canvas, kit, local, "rppd", 1, 10, "vss", "c1", column - 45.2, column - 32.8, below)
 
     # vdd, vss, sel and selb from the short lanes up to the long ones, past the row and the loads
-    bridge = max(slots.x, column + 45.2) + 1.0
+    bridge = slots.x + 1.0
     for index, net in enumerate(ZCD_BRIDGES):
         lanes.rise(net, bridge + 0.8 * index, local.y[net], bottom="Metal2")
         local.span[net].append(bridge + 0.8 * index)
