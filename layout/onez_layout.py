@@ -617,8 +617,9 @@ ZCD_PORTS = ["vxa", "vxb", "vzc", "sel", "arm", "xfa", "xfb", "ibias", "ibsa", "
 ZCD_LANES = ["vdd", "vss", "ibias", "nb", "nx0", "nx1", "nx2", "nx3", "ibsa", "ibsb", "pb", "vxa", "vzc", "vxb",
              "ta", "tb", None, "pa1", None, "pa2", None, "pb1", None, "pb2", None, "sel", "selb"]
 # short lanes between the row and the signal path below it, the preamp outputs nearest the steering and the
-# fast nets nearest their devices, each with an empty lane beside it, because side by side they coupled
-# several fF; vdd, vss, sel and selb join their long lanes past the right end of the row
+# inverter nodes nearest their devices; the fast nets keep empty lanes beside them, because their coupling
+# to the next stage is multiplied by its gain, and vdd, vss, sel and selb join their long lanes past the
+# right end of the row
 ZCD_LOCAL_LANES = ["s2", "c1", "o1a", None, None, "o1b", None, "vdd", "vss", "sel", "selb", None, "d3", None,
                    "o4", None, None, "o3", None, None, "x2"]
 # the latch and the gates' own inputs and outputs below the gates, which keeps the short lanes short
@@ -754,7 +755,7 @@ class Stacks:
         next(stack for stack in self.stacks if net in stack.y).rise(net, x, y, bottom)
 
 
-def draw_zcd(kit, path, offset=0.0):
+def draw_zcd(kit, path):
     canvas = Canvas("onez_zcd")
     lanes = Lanes(canvas, ZCD_LANES, 0.0, width=0.2)
     bottom = min(lanes.y.values())
@@ -869,7 +870,7 @@ def draw_zcd(kit, path, offset=0.0):
         local.span[net].append(bridge + 0.8 * index)
 
     # signal path below the short lanes, under the steering: second stage, threshold inverters, gates
-    fast = Slots(steering + offset)
+    fast = Slots(steering)
     fast_gaps = Gaps()
 
     def chain(*args, **options):

@@ -135,8 +135,8 @@ by `benches/blocks/tgen_timing.sp`, which CI runs as the `timing` bench.
 
 `layout/onez_layout.py` draws `onez_isrc`, `onez_mdac` and `onez_zcd` from the kit's PCells,
 which it makes one at a time through the `klayout` module of `$PYTHON_EXE` and places with gdstk
-1.0.3 (`.ci/run` installs it). Each cell has its devices in rows below a stack of Metal2 lanes, one
-for each net, and every device terminal reaches its lane on its own Metal3 riser.
+1.0.3 (`.ci/run` installs it). Each cell has its devices in rows beside stacks of Metal2 lanes, one
+lane for each net, and every device terminal reaches its lane on its own Metal3 riser.
 `layout/snapshot.py` makes the pictures below from the GDS (several GDS files give one picture of
 the cells stacked).
 
@@ -156,20 +156,28 @@ the lanes of `vx`, `n1` and `out` lie between supply and reference lanes.
 
 ![onez_mdac](doc/onez_mdac.png)
 
-The detector is one row of devices below its lanes: the bias mirror with its cascodes, the PMOS
-bias and tails, pair A, the drain steering, pair B, the second stage, the threshold inverters and
-the kit gates. The steering lies between the pairs, so that the drains of both pairs carry about the
-same wiring (25 to 29 fF) and one trim code can serve both MDACs. Each input pair sits in an n-well tied to its own tail, so the
+The detector has two rows of devices. The upper row, below the long lanes, holds the bias mirror
+with its cascodes, the PMOS bias and tails, pair A, the drain steering and pair B. The steering lies
+between the pairs, so that the drains of both pairs carry about the same wiring (15 to 17 fF) and
+one trim code can serve both MDACs. Each input pair sits in an n-well tied to its own tail, so the
 two pairs cannot share an array. Each pair is drawn as four two-finger units (8 um fingers sharing
 their drain) in the order ABBA between two dummy fingers. The mirror and its cascodes are split into
-two 4 um fingers each, placed 0123 3210 between dummies. The kit gates (`sg13g2_inv_1`, `inv_2`,
-`nand2_1`, `nor2_2`, `nand3_1`) are read from the kit's standard-cell GDS without their pin texts,
-and their rails are joined across the gaps that carry the pin risers. The resistors are straight.
-`xrb`, `xrppa` and `xrppb` lie above the lanes, while `xra` and `xrb1` (side by side), `xrc` and
-`xrf` lie below the row, nearer the low lanes of the fast nets. Every resistor end reaches its lane
-in a gap between two device groups, so no riser splits a matched group. The short groups of the
-second stage and the threshold inverters are raised to the top of the row, and the lanes of the
-pair drains and of the fast nets (`o1a` to `x2`) each have an empty lane beside them.
+two 4 um fingers each, placed 0123 3210 between dummies. `xrb`, `xrppa` and `xrppb` lie above the
+long lanes, and every end reaches its lane in a gap between two device groups, so no riser splits a
+matched group.
+
+The signal path is the lower row, placed under the steering in the order of the path: the second
+stage (`xm3`, `xm4`), the NMOS mirror with the NMOS side of both inverters, their PMOS side, and the
+kit gates (`sg13g2_inv_1`, `inv_2`, `nand2_1`, `nor2_2`, `nand3_1`). The gates are read from the
+kit's standard-cell GDS without their pin texts, and their rails are joined across the gaps that
+carry the pin risers. Between the two rows, a stack of short lanes carries the preamplifier outputs,
+the second stage and the inverter nodes. Its `vdd`, `vss`, `sel` and `selb` lanes join the long
+lanes past the right end of the upper row. The latch nodes (`t`, `n2`) and the inputs and outputs of
+the gates have their own lanes below the gates. Lanes and risers are 0.2 um wide. The preamp
+loads `xra` and `xrb1` (side by side) and `xrc` lie under pair A between the upper row and the short
+lanes, with their `o1a` and `o1b` ends beside the steering. The feedback resistor `xrf` lies under the
+inverters. The fast nets have one or two empty lanes beside them, because their coupling to the
+next stage is multiplied by its gain.
 
 ![onez_zcd](doc/onez_zcd.png)
 
@@ -181,7 +189,7 @@ The three cells on one scale:
 |---|---|---|---|---|---|---|
 | `onez_isrc` | `signoff/onez_isrc.toml` | 25293 um2 | droop at code 15, 0.25 to 0.76 V, at most 0.5% | 0.139 | 0.342 | 0.185 |
 | `onez_mdac` | `signoff/onez_mdac.toml` | 41586 um2 | sampling on-resistance, worst of 0.25, 0.5 and 0.75 V, at most 100 ohm | 58.6 | 88.1 | 50.0 |
-| `onez_zcd` | `signoff/onez_zcd.toml` | 23220 um2 | delay from `vxa` crossing `vzc` to the fall of `ena` (ns), 20 V/us ramp, at most 3.2 ns | 2.17 | 2.99 | 1.39 |
+| `onez_zcd` | `signoff/onez_zcd.toml` | 20665 um2 | delay from `vxa` crossing `vzc` to the fall of `ena` (ns), 20 V/us ramp, at most 3.2 ns | 1.62 | 2.28 | 0.92 |
 
 The figures are from `signoff run` of each configuration on the extracted netlists, where DRC and
 LVS pass. The schematics have lost their estimated wire loads. The schematic alone gives 68.6 ohm
@@ -196,24 +204,30 @@ wiring capacitance of the nodes that the schematic used to estimate is:
 | MDAC `vx` | 10 | 79 | vss 39, vdd 23, out 5, n1 5 |
 | current source `out` | | 3.5 | s 2.3, enb 0.7 |
 
-The detector's schematic gives 1.37, 1.93 and 0.72 ns for its row. The layout adds about 0.8 ns at
-tt and 1.05 ns at ss_cold, spread over every stage: the pair drains, the preamplifier outputs
-(14.4 kohm loads), the second-stage output `x2` with its coupling to `o3` across the threshold
-inverter, and the inverter outputs. With the steering beside pair A alone, the row read 2.05 and
-2.83 ns at tt and ss_cold, but the drains of pair B carried 34 to 36 fF against 25 to 28 fF on
-pair A. The extracted wiring capacitance of the detector's signal nodes is:
+The detector's schematic gives 1.37, 1.93 and 0.72 ns for its row, and the extracted cell 1.62,
+2.28 and 0.92 ns. With every capacitor deleted from the extracted netlist, the delay deck gives
+1.12 ns at tt and 1.61 ns at ss_cold, so the wiring costs 0.5 ns at tt and 0.67 ns at ss_cold.
+Deleting one node's capacitors at a time and rerunning the deck at ss_cold shows where it goes. The
+inverter nodes `x2`, `o3` and `o4`, which are driven by 0.5 um to 2 um devices, take 0.14, 0.18 and
+0.19 ns, the preamplifier outputs 0.07 and 0.09 ns, and `t` 0.08 ns. The coupling between `o3` and
+`o4` (0.7 fF) alone takes 63 ps. The single row that this layout replaced gave 2.17, 2.99 and
+1.39 ns in 23220 um2. The extracted wiring capacitance of the detector's signal nodes is:
 
 | Node | Extracted (fF) | Largest parts (fF) |
 |---|---|---|
-| `vxa` | 11.1 | ta 4.4, pa1 2.7, vss 2.2, vzc 1.5 |
-| `vxb` | 11.5 | tb 4.9, pb1 2.5, vss 1.9, vzc 1.6 |
-| `pa1`, `pa2` | 25.1, 26.5 | ta 6.6, vss 5.4 (pa1) |
-| `pb1`, `pb2` | 28.6, 26.0 | vss 7.0, tb 6.4 (pb1) |
-| `o1a` | 22.0 | vss 7.0, o1b 5.5, pb2 1.3, selb 1.3 |
-| `o1b` | 20.4 | o1a 5.5, vss 3.7, s2 3.5, pb1 1.2 |
-| `x2` | 10.4 | vss 3.8, o3 2.4, c1 2.0, vdd 0.9 |
-| `o3` | 9.1 | vss 4.0, x2 2.4, vdd 1.1, o4 1.0 |
-| `trip` | 3.3 | xfa 2.0, vss 0.6, vdd 0.3, n2 0.2 |
+| `vxa` | 6.8 | ta 2.9, vss 1.6, pa1 1.2, vzc 0.9 |
+| `vxb` | 6.9 | tb 3.3, vss 1.3, pb1 1.1, vzc 1.0 |
+| `pa1`, `pa2` | 15.0, 15.6 | vss 4.2, ta 4.0, tb 1.5 (pa1) |
+| `pb1`, `pb2` | 16.7, 14.8 | vss 4.7, tb 3.9, vdd 1.9 (pb1) |
+| `o1a` | 7.2 | vss 2.4, s2 1.5, o1b 0.8, vdd 0.7 |
+| `o1b` | 7.6 | vss 3.4, s2 1.0, o1a 0.8, vdd 0.6 |
+| `d3` | 5.6 | vss 3.5, s2 1.4, o1a 0.4, x2 0.4 |
+| `x2` | 5.4 | vss 3.1, s2 0.9, o3 0.5, d3 0.4 |
+| `o3` | 5.0 | vss 2.6, vdd 1.1, o4 0.7, x2 0.5 |
+| `o4` | 7.2 | vss 3.6, vdd 1.3, o3 0.7, n2 0.5 |
+| `t` | 7.0 | vss 1.8, n2 1.8, vdd 0.9, ena 0.7 |
+| `n2` | 9.1 | vss 2.9, t 1.8, vdd 1.2, xfa 1.1 |
+| `trip` | 1.9 | vss 0.7, xfa 0.5, vdd 0.3, n2 0.2 |
 
 The stage bench at tt (`ONEZ_PROCESSES=2 signoff sim signoff/onez.toml stage --corner tt`) was run
 once with the detector extracted and once with it on its schematic, `onez_mdac` and `onez_isrc`
