@@ -230,21 +230,22 @@ inverter nodes `x2`, `o3` and `o4`, which are driven by 0.5 um to 2 um devices, 
 | `trip` | 1.9 | vss 0.7, xfa 0.5, vdd 0.3, n2 0.2 |
 
 The stage bench at tt (`ONEZ_PROCESSES=2 signoff sim signoff/onez.toml stage --corner tt`) was run
-once with the detector extracted and once with it on its schematic, `onez_mdac` and `onez_isrc`
-extracted in both. The detector's added delay shows as overshoot, 18 mV more offset at code 8, and
-the trim search takes it back by lowering the charging current to code 3, the lowest code that
-`trim_range` allows. The transfer then takes 17.6 ns in place of 10.6 ns, and the history row is
-missed.
+with the detector extracted in its present two-row layout, in the single-row layout that it
+replaced, and on its schematic, `onez_mdac` and `onez_isrc` extracted in all three. The detector's
+added delay shows as overshoot at code 8, and the trim search takes it back by lowering the charging
+current. With the single row, this took code 3, the lowest code that `trim_range` allows, and the
+transfer 17.6 ns. With two rows, the search settles at code 4 and the transfer takes 13.6 ns. The
+history row is missed in both.
 
-| Figure | Detector extracted | Detector schematic |
-|---|---|---|
-| trim code | 3 | 9 |
-| offset at code 8 (mV) | 16.6 | -1.67 |
-| offset, A and B (mV) | -0.27, 1.66 | 0.09, 0.28 |
-| residue error, A and B (mV) | 0.33, 0.32 | 0.37, 0.44 |
-| transfer, A and B (ns) | 17.6, 16.5 | 10.6, 9.9 |
-| history (mV) | 0.365 | 0.191 |
-| CPU | 27.5 min | 26.1 min |
+| Figure | Two rows | Single row | Detector schematic |
+|---|---|---|---|
+| trim code | 4 | 3 | 9 |
+| offset at code 8 (mV) | 11.2 | 16.6 | -1.67 |
+| offset, A and B (mV) | -1.81, -0.94 | -0.27, 1.66 | 0.09, 0.28 |
+| residue error, A and B (mV) | 0.42, 0.43 | 0.33, 0.32 | 0.37, 0.44 |
+| transfer, A and B (ns) | 13.6, 12.6 | 17.6, 16.5 | 10.6, 9.9 |
+| history (mV) | 0.348 | 0.365 | 0.191 |
+| CPU | not measured | 27.5 min | 26.1 min |
 
 The configurations of the current source and the MDAC each plant one layout fault, and the
 detector's plants none. `tests/cases/layout_cascode_bar.patch` cuts the bar that joins the even
