@@ -19,14 +19,23 @@ xout out n2 vdd vss sg13g2_inv_1
 .subckt onez_tgen clk p0 p9 trip rsta trka rstb trkb xsb stba stbb prea preb refa refb xfa xfb sel arm sync vdd vss
 * clock and taps
 xc0 c clk vdd vss sg13g2_buf_2
-xda a c vdd vss sg13g2_dlygate4sd3_1 $ summing-node switch opens, which fixes the sampled charge
+
+* h1 after an early h9 starts late, so that a tracks vin longer. The flop takes p9 at the rising
+* edge of h0, and the chain start ck then falls a delay cell later than c
+xlng lng c p9 vdd vdd vss sg13g2_dfrbpq_1
+xdx c cx vdd vss onez_tgen_rc rl=15u $ 7 ns at ss_cold keeps a's sample within 10 ns of the edge
+xck ck cx lng c vdd vss sg13g2_a21o_1
+xda a ck vdd vss sg13g2_dlygate4sd3_1 $ summing-node switch opens, which fixes the sampled charge
 xds s a vdd vss sg13g2_dlygate4sd3_1 $ strobe once the top plate floats, so kickback cannot reach the sample
 * the sampling switches open only after the comparators have decided, because their turn-off kick
 * moves the node that the comparators read by up to 0.2 V
 xdb s b vdd vss onez_tgen_rc rl=6u $ 2.3 ns for 1 mV at ss_cold
 xdp1 p1 b vdd vss sg13g2_dlygate4sd3_1
 xdp p p1 vdd vss sg13g2_dlygate4sd3_1 $ two cells keep 0.5 ns between one mdac opening and the other closing
-xde p e vdd vss onez_tgen_rc rl=22u $ preset settles to 0.1 mV before the arm releases
+xde p el vdd vss onez_tgen_rc rl=22u $ preset settles to 0.1 mV before the arm releases
+* the h9 residue only feeds the tenth decision, so its preset is short and a tracks vin sooner
+xde9 p es vdd vss onez_tgen_rc rl=8u
+xem e el es p9 vdd vss sg13g2_mux2_1
 xdf1 f1 e vdd vss sg13g2_dlygate4sd3_1
 xdf f f1 vdd vss sg13g2_dlygate4sd1_1
 xdg1 g1 f vdd vss sg13g2_dlygate4sd3_1
@@ -44,7 +53,7 @@ xtg tg g trip vdd vss sg13g2_nor2b_1
 xl9x l9x tg d30 vdd vss sg13g2_or2_1
 xl9n l9n l9x c p9 vdd vss sg13g2_o21ai_1
 xl9 l9 l9n vdd vss sg13g2_inv_1
-xd9 l9 l9s vdd vss onez_tgen_rc rl=10u $ b's decision at ss_cold, with margin
+xd9 l9 l9s vdd vss onez_tgen_rc rl=6u $ 2.3 ns for 1 mV at ss_cold, as for the other decisions
 xl9d l9d l9 l9s vdd vss sg13g2_and2_1
 xd9d l9dw l9d vdd vss sg13g2_dlygate4sd3_1 $ b's switches open before a's close
 xl9dd l9dd l9d l9dw vdd vss sg13g2_and2_1
@@ -69,7 +78,13 @@ xstb9 sb9 l9d l9 vdd vss sg13g2_nor2b_1
 xstbb stbb sb0 l9n sb9 vdd vss sg13g2_a21o_1
 xpreb preb f pn p0 vdd vss sg13g2_nor3_1
 xrefb refb p a p0n vdd vss sg13g2_and3_1
-xxfb xfb g c p0n vdd vss sg13g2_and3_1
+xxfbo xfbo g c p0n vdd vss sg13g2_and3_1
+* b's window also closes once the clock has been high for longer than a half-period. At the
+* operating point p0 from the logic may still be low, and an open window with the detector latch
+* untripped drove b's output to vdd and left its mirror slow to recover
+xcn cn c vdd vss sg13g2_inv_1
+xdh cn held vdd vss onez_tgen_late rl=240u $ 68 ns at ff_hot, never reached in a 50 ns half
+xxfb xfb held xfbo vdd vss sg13g2_nor2b_1
 xxsb xsb trka p0 l9dd vdd vss sg13g2_a21o_1
 
 * sync falls with a's sampling switches, after its summing-node switch has fixed the sample
