@@ -61,8 +61,8 @@ Input history at ss_cold
 ------------------------
 At ss_cold a level converted after the far end of the range reads about 2 LSB off, and the endpoint
 INL is 3.4 LSB. MDAC A tracks ``vin`` through 5 kohm into about 1.4 pF for 45 ns, 6.2 time
-constants, so 0.2% of the step from its previous state remains. Closing h9's transfer early and
-tracking ``vin`` from h9, which the plan keeps in reserve, is the fix; it is not built yet.
+constants, so 0.2% of the step from its previous state remains. The early end of h9 (below) is the
+fix that the plan kept in reserve.
 
 Simulation cost
 ---------------
@@ -110,6 +110,21 @@ node swung far below vcm while the detector's input pair on it shares a bias wit
 row read 0.34 mV at tt and 1.73 mV at ff_hot. B's summing node now stays held through the early h9
 and floats only from h0, once ``outb`` has settled, and the same stage runs give 0.16 and 0.03 mV.
 
+Tracking time after the early h9 at ss_cold
+--------------------------------------------
+With ``onez_mdac`` and ``onez_isrc`` extracted, ``vin`` settles into about 2.1 pF through the 5 kohm
+source (a time constant of 10.6 ns at ss_cold, against about 7.3 ns for the schematic), and the
+history row read 1.18 mV at ss_cold. A's h9 window opened 16.9 ns after the edge, a long h9 ramp
+tripped near 32 ns, B's tenth decision took 4.4 ns more, and A tracked for about 63 ns, so
+0.25% of a 0.47 V step was left. A short h9 ramp leaves A about 10 ns longer to track, which is why
+0.26 V after 0.74 V is the worst case. The h9 preset is now short, because the h9 residue only feeds
+the tenth decision, B's decision wait matches the other decisions, and the h1 after an early h9
+starts about 7 ns later at ss_cold. Together they add about 13 ns of tracking at ss_cold, and the
+two history pairs of the stage bench, run as decks of their own (lever and single units, extracted
+cells, code 5), moved from 1.18 to 0.35 mV at ss_cold. The h1 delay cannot grow further, because the
+stage bench reads A's sample within 10 ns of the edge, and the rest of the load on ``vin`` is A's own
+1 pF, its wiring and the switch junctions, which the timing cannot remove.
+
 Extracted cells in the transient benches
 ----------------------------------------
 Magic writes each finger of the interdigitated mirror (235 fingers in each current source) and of
@@ -131,3 +146,32 @@ that time), because the detector's delay depends on how far below ``vzc`` a ramp
 presets widen that range. A bootstrapped select before it took 0.55 ns to turn on at ss_cold, longer
 than the next MDAC stays held, and spread the gate's charge onto the released summing node. Neither
 is taken; the two-pair detector stays, and the shared input is still to be built.
+
+First conversion after reset at ss_cold
+---------------------------------------
+In one of the four processes of the convert bench at ss_cold, 0.516 V read 557 against an ideal 544
+while the other first conversions lay 4 or 5 codes high. The benches hold the clock high at the
+operating point, and there the co-simulated logic has not yet reset, so ``p0`` is low and B's
+transfer window is open. With the detector's latch untripped in that process, B's current source
+drove ``outb`` to vdd, and its mirror drain sat at vdd. When the transient started, that drain fell
+by 0.2 V and pulled the large mirror gate with it, which the 10 uA reference restores only over
+about 0.5 us. B's ramp then ran at 49.9 mV/ns against A's 40.5 mV/ns in h2 of the first conversion,
+B's residues lay 15 mV high in h2 and 9.5 mV high in h8, and 13 codes were lost. B's window now also
+closes once the clock has been high for longer than a half-period (a timer of 68 ns at ff_hot), so
+no current source drives a floating output at the operating point. The first conversion of that
+process's deck, rerun alone with this timing generator, read 549.
+
+Level dependence of A's residue at ss_cold
+------------------------------------------
+At ss_cold A's output error falls as the output rises above about 0.55 V, by about 1.7 mV from
+0.27 to 0.72 V with the extracted cells and 1.1 mV with the schematic. The ramp's slope falls there
+(37.1 mV/ns up to 0.53 V, 35.6 mV/ns at 0.69 V, extracted, code 5), while the mirror drain of the
+current source moves by only 5 mV, so its current holds and the load grows by about 4%. The likely
+load is the PMOS halves of the receiving MDAC's sampling switches, whose gates sit at vss: they turn
+on once the output passes their threshold near 0.5 V cold and add about 50 fF of channel. No run has
+removed them to confirm it. The overshoot after the trip, near 50 mV at the output, shrinks with the
+slope. With the extracted cells the grid sample at 0.74 V also comes
+0.35 V after the previous level, ``vin`` is still 6 mV from its level and rising at the sample, and
+that point reads 0.6 mV lower than the same level settled. The mend lies in ``onez_mdac``, for
+example by holding the PMOS halves off while the other MDAC's current flows, and is not made here.
+

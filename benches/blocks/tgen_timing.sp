@@ -87,6 +87,11 @@ let h9_track_ns = (t1 - h9_a_trk)*1e9
 let h9_sync_ns = (h9_sync - t9)*1e9
 let sync_after_sample_ns = (h1_sync - h1_rst)*1e9
 let sync_after_trk_ns = (h1_sync - h1_trk)*1e9
+* b's window guard must stay low through every 50 ns high half; its timer node is printed against half
+meas tran held_max max v(xdut.held) from=5n
+meas tran held_timer_max max v(xdut.xdh.n1) from=5n
+let held_max_ratio = held_max/half
+let held_timer_ratio = held_timer_max/half
 let h0_b_quiet = max(h0_b_strobe, h0_b_trk)/half
 let h0_a_track = h0_trka_min/half
 echo "b_rst_ns = $&b_rst_ns"
@@ -114,6 +119,8 @@ echo "h9_track_ns = $&h9_track_ns"
 echo "h9_sync_ns = $&h9_sync_ns"
 echo "sync_after_sample_ns = $&sync_after_sample_ns"
 echo "sync_after_trk_ns = $&sync_after_trk_ns"
+echo "held_max_ratio = $&held_max_ratio"
+echo "held_timer_ratio = $&held_timer_ratio"
 echo "h0_b_quiet = $&h0_b_quiet"
 echo "h0_a_track = $&h0_a_track"
 .endc

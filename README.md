@@ -122,9 +122,22 @@ h9 ends early. The logic raises `p9` from the falling edge that starts h9 to the
 Once A's h9 transfer has tripped the detector (or after a time-out of 17 / 30 / 44 ns at ff_hot / tt
 / ss_cold, for a residue that never trips), B strobes the tenth decision on A's output, B's sampling
 switches open, and A starts to track `vin` through B's ext switch. B's summing node stays held until
-h0, so that its plates do not follow the step of `outb` from A's residue to `vin`. A therefore tracks
-`vin` for about 75 ns at tt in place of the 45 ns of h0 alone. B's latch holds the tenth decision
-through h0, where B neither tracks nor strobes.
+h0, so that its plates do not follow the step of `outb` from A's residue to `vin`. B's latch holds
+the tenth decision through h0, where B neither tracks nor strobes.
+
+Three more steps lengthen A's tracking of `vin`. The h9 residue only feeds the tenth decision, so
+while `p9` is high the preset is short and the h9 transfer window opens at 5.3 / 7.7 / 11.8 ns
+(ff_hot / tt / ss_cold) in place of 7.3 / 11.1 / 16.9 ns. B gets 1.1 / 1.8 / 2.9 ns to take the tenth
+decision, as much as the comparators get elsewhere. A flip-flop takes `p9` at the rising edge that
+starts h0, and the h1 that follows then starts late, so A's summing-node switch opens 3.0 / 4.8 /
+7.5 ns after the falling edge in place of 0.5 / 0.6 / 0.9 ns. The stage bench reads A's sample within
+10 ns of the edge, which bounds that delay. In the stage bench only the history samples follow a
+stand-in h9 and start late; its input grid follows a plain h0.
+
+B's transfer window also closes once the clock has been high for longer than a half-period (a timer
+of 68 ns at ff_hot). A bench holds the clock high at the operating point, where the logic of the
+convert bench has not yet reset and `p0` is low, so B's window was open there, and with the
+detector's latch untripped B's current source held `outb` at vdd.
 
 `sync` comes from the timing generator. It is high while A tracks `vin` and falls with A's sampling
 switches, 1.8 / 2.8 / 4.5 ns after A's summing-node switch has opened (ff_hot / tt / ss_cold), so a
