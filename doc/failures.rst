@@ -120,8 +120,7 @@ tripped near 32 ns, B's tenth decision took 4.4 ns more, and A tracked for about
 0.26 V after 0.74 V is the worst case. The h9 preset is now short, because the h9 residue only feeds
 the tenth decision, B's decision wait matches the other decisions, and the h1 after an early h9
 starts about 7 ns later at ss_cold. Together they add about 13 ns of tracking at ss_cold, and the
-two history pairs of the stage bench, run as decks of their own (lever and single units, extracted
-cells, code 5), moved from 1.18 to 0.35 mV at ss_cold. The h1 delay cannot grow further, because the
+history row moved from 1.18 to 0.32 mV there (stage bench, extracted cells), still over its 0.25 mV. The h1 delay cannot grow further, because the
 stage bench reads A's sample within 10 ns of the edge, and the rest of the load on ``vin`` is A's own
 1 pF, its wiring and the switch junctions, which the timing cannot remove.
 
