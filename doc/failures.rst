@@ -120,7 +120,8 @@ tripped near 32 ns, B's tenth decision took 4.4 ns more, and A tracked for about
 0.26 V after 0.74 V is the worst case. The h9 preset is now short, because the h9 residue only feeds
 the tenth decision, B's decision wait matches the other decisions, and the h1 after an early h9
 starts about 7 ns later at ss_cold. Together they add about 13 ns of tracking at ss_cold, and the
-history row moved from 1.18 to 0.32 mV there (stage bench, extracted cells), still over its 0.25 mV. The h1 delay cannot grow further, because the
+history row moved from 1.18 to 0.32 mV there (stage bench, extracted cells), still over its 0.25 mV.
+Decks of the bench's two history pairs alone give 0.07 and 0.05 mV at tt and ff_hot. The h1 delay cannot grow further, because the
 stage bench reads A's sample within 10 ns of the edge, and the rest of the load on ``vin`` is A's own
 1 pF, its wiring and the switch junctions, which the timing cannot remove.
 
@@ -163,14 +164,14 @@ process's deck, rerun alone with this timing generator, read 549.
 Level dependence of A's residue at ss_cold
 ------------------------------------------
 At ss_cold A's output error falls as the output rises above about 0.55 V, by about 1.7 mV from
-0.27 to 0.72 V with the extracted cells and 1.1 mV with the schematic. The ramp's slope falls there
-(37.1 mV/ns up to 0.53 V, 35.6 mV/ns at 0.69 V, extracted, code 5), while the mirror drain of the
-current source moves by only 5 mV, so its current holds and the load grows by about 4%. The likely
-load is the PMOS halves of the receiving MDAC's sampling switches, whose gates sit at vss: they turn
-on once the output passes their threshold near 0.5 V cold and add about 50 fF of channel. No run has
-removed them to confirm it. The overshoot after the trip, near 50 mV at the output, shrinks with the
-slope. With the extracted cells the grid sample at 0.74 V also comes
-0.35 V after the previous level, ``vin`` is still 6 mV from its level and rising at the sample, and
-that point reads 0.6 mV lower than the same level settled. The mend lies in ``onez_mdac``, for
-example by holding the PMOS halves off while the other MDAC's current flows, and is not made here.
-
+0.27 to 0.72 V with the extracted cells and 1.1 mV with the schematic. The ramp slows there (37.1
+mV/ns up to 0.53 V, 35.8 mV/ns at 0.68 V, extracted, code 5), and the overshoot after the trip, near
+50 mV at the output, shrinks with it. The current source runs out of headroom at 1.08 V: as the
+output rises from 0.53 to 0.69 V, the steering switch can drop no less, the cascode drain ``s``
+rises from 0.714 to 0.764 V (the cascode keeps 0.11 V across it) and the mirror drain ``a`` by
+4 mV, and the charge that those two large nodes take comes out of the ramp. Holding the PMOS halves
+of the receiving MDAC's sampling switches off, whose channel was the other suspect, left the error at
+0.74 V unchanged (-3.46 against -3.47 mV). With the extracted cells the grid sample at 0.74 V also
+comes 0.35 V after the previous level, ``vin`` is still 6 mV from its level and rising at the sample,
+and that point reads 0.6 mV lower than the same level settled. The mend lies in ``onez_isrc`` (more
+headroom for the cascode and the steering switch at the top of the range) and is not made here.
