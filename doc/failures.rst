@@ -131,3 +131,67 @@ that time), because the detector's delay depends on how far below ``vzc`` a ramp
 presets widen that range. A bootstrapped select before it took 0.55 ns to turn on at ss_cold, longer
 than the next MDAC stays held, and spread the gate's charge onto the released summing node. Neither
 is taken; the two-pair detector stays, and the shared input is still to be built.
+
+Stage offset over mismatch
+--------------------------
+The offset_mc bench was run again with the kit's mismatch left in one cell and removed everywhere
+else (``mm_ok=0`` on every other kit device, ``scripts/mismatch_only.py``), with the same 20 seeds,
+code 8 at tt, and ``onez_mdac`` and ``onez_isrc`` extracted. The kit draws its mismatch whether or
+not ``mm_ok`` is set, so each seed keeps the draws of the cell that is left, and seed 1 with every
+cell left reproduced signoff's first sample exactly.
+
+============================  ========  ========  =========
+Mismatch left in              A (mV)    B (mV)    B - A (mV)
+============================  ========  ========  =========
+every cell (CI run, 139769f)  2.66      2.47      2.26
+``onez_zcd``                  2.67      2.63      2.24
+``onez_isrc``                 0.09      0.07      0.12
+``onez_mdac``                 0.16      0.15      0.23
+============================  ========  ========  =========
+
+The whole spread is the detector's. A dc sweep of its trip point over the same seeds split it
+further (sigma for A / B in mV): second stage 1.54 / 1.43, input pairs 1.27 / 1.00, steering cascodes
+with the bounding resistors 1.14 / 0.96, threshold inverters 0.90 / 0.74, bias 0.77 / 0.36 and
+preamp loads 0.67 / 0.43. A cascode's threshold mismatch moves its source, and the bounding resistor
+turns that into a pair current. The first shared-input cut was not split, but since the current
+sources and MDACs add less than 0.2 mV here, its 2.50 mV of stage sigma against 1.13 mV of static
+detector offset most likely also came from inside the detector (select and park switches, or the
+start-dependent delay).
+
+A resized two-pair cut (``spice/onez_zcd_resized.sp``, not included by the core; sizes from
+``design/size_zcd_resized.py``) has 96u/0.4u input pairs on 35 uA tails, 8u/0.26u steering
+cascodes, a 46 kohm bounding resistor, an 8u/0.4u over 3u/0.8u second stage and threshold inverters
+of twice the width. Its longer delay lowers every trim code, so ``vzc`` moved to 0.47 V. It met both
+offset rows, but it is not taken, because the residue error rose at every corner and the offset
+after trim left its window at ss_cold. In the table the detector figures are block benches on the
+schematic, and the stage figures are the stage and offset_mc benches with ``onez_mdac`` and
+``onez_isrc`` extracted. The present cut's figures are from the CI run of 139769f, except its
+detector offset, delay and current (block benches on this commit). The resized cut's block benches
+ran with ``vzc`` at 0.47 V, and its loop run with 20 fF on ``x2`` and its own xn4/xp4 as the load.
+
+============================================  ===============================  ===============================
+Figure                                        Resized cut                      Present cut
+============================================  ===============================  ===============================
+detector offset sigma, 20 samples at tt       1.18 mV                          2.13 mV
+delay, crossing to steering edge              1.93 / 2.33-2.49 / 1.52-1.71 ns  1.36 / 1.93-1.98 / 0.49-0.98 ns
+detector noise (``noise``)                    188 / 142 / 269 uV               332 / 245 / 541 uV
+detector supply current (``zcd_offset``)      199 / 136 / 306 uA               155 / 115 / 225 uA
+threshold loop phase margin                   52.1 / 58.7 / 52.4 deg           58.0 / 61.9 / 59.8 deg
+trim code                                     6 / 5 / 8                        9 / 5 / 15
+transfer                                      13.2 / 15.5 / 10.5 ns            10.6 / 15.4 / 7.0 ns
+offset before trim (code 8)                   5.67 / 10.65 / 0.28              -1.66 / 5.72 / -14.32
+offset after trim                             -1.27 / 2.45 / 0.73              0.29 / -0.88 / -1.29
+residue error                                 1.13 / 2.62 / 1.71               0.50 / 1.59 / 0.61
+history                                       0.22 / 1.39 / 0.05               0.16 / 1.18 / 0.03
+offset sigma A / B / B - A, 20 samples at tt  1.31 / 1.29 / 1.31               2.66 / 2.47 / 2.26
+============================================  ===============================  ===============================
+
+Figures with three values are at tt / ss_cold / ff_hot, in mV unless marked. The ff_hot code came
+down from 15 to 8, because the resized cut's delay varies less over the corners. At ss_cold the
+offset after trim is B's, 2.0 mV above A's: the mean of B minus A, 0.3 mV in the present cut
+(mismatch in the current sources only), rose to 1.5 mV at tt (offset_mc) and about 2 mV at ss_cold,
+and one trim code cannot remove it. The residue rose most at the ends of the range. At tt, ``vx`` of
+A ends up to 0.6 mV lower at both ends of the range than at mid range. The pairs' gate capacitance
+on ``vx`` has tripled, which is one suspect that has not been checked. The doubled threshold
+inverters draw most of the added current. The power bench was not run. B minus A still has 1.3 mV of
+sigma, because the pairs are not shared.
