@@ -192,6 +192,8 @@ offset after trim is B's, 2.0 mV above A's: the mean of B minus A, 0.3 mV in the
 (mismatch in the current sources only), rose to 1.5 mV at tt (offset_mc) and about 2 mV at ss_cold,
 and one trim code cannot remove it. The residue rose most at the ends of the range. At tt, ``vx`` of
 A ends up to 0.6 mV lower at both ends of the range than at mid range. The pairs' gate capacitance
-on ``vx`` has tripled, which is one suspect that has not been checked. The doubled threshold
-inverters draw most of the added current. The power bench was not run. B minus A still has 1.3 mV of
-sigma, because the pairs are not shared.
+on ``vx`` has tripled, but it is not the main cause: the same cut with 64u/0.4u pairs gave 0.97 mV
+of residue at tt (code 6, offset after trim -1.94 mV, history 0.20 mV, transfer 13.1 ns), and the
+slower detector itself is the next suspect. The doubled threshold inverters draw most of the added
+current. The power bench was not run. B minus A still has 1.3 mV of sigma, because the pairs are not
+shared.
