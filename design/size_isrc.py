@@ -10,8 +10,8 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 VDD = {"tt": 1.2, "ss_cold": 1.08, "ff_hot": 1.32}
 
 I_REF = 10e-6
-I_BASE = 40e-6
-I_LSB = 140e-6 / 15
+I_BASE = 100e-6 / 3
+I_LSB = 8e-6
 I_MAX = I_BASE + 15 * I_LSB
 CODE_MISMATCH = 8
 V_OUT_MAX = 0.76
@@ -41,7 +41,7 @@ def main():
     pmos = {corner: load(f"gmid_pmos_{corner}.csv") for corner in CORNERS}
     switch = {corner: load(f"switch_{corner}.csv") for corner in CORNERS}
 
-    # mirror unit finger: whole finger counts for 10 uA, 40 uA and the 9.33 uA step
+    # mirror unit finger: whole finger counts for 10 uA, 33.3 uA and the 8 uA step
     unit = I_REF / 15
     fingers = {"ref": 15, "base": round(I_BASE / unit), "lsb": round(I_LSB / unit)}
     print("mirror unit %.3f uA, fingers ref %d base %d lsb %d (x1 x2 x4 x8)"

@@ -208,9 +208,9 @@ ISRC_LEGS = {"xmr": ("vg", "ar"), "xm40": ("vg", "a"), "xmt0": ("g0", "a"),
 # fingers of each leg in the first, second and middle row; the fourth and fifth rows repeat the
 # second and first turned end for end, so every leg has its centroid on the array's centre
 ISRC_ROWS = [
-    {"xmr": 3, "xm40": 12, "xmt0": 3, "xmt1": 5, "xmt2": 11, "xmt3": 23},
-    {"xmr": 3, "xm40": 12, "xmt0": 3, "xmt1": 6, "xmt2": 11, "xmt3": 22},
-    {"xmr": 3, "xm40": 12, "xmt0": 2, "xmt1": 6, "xmt2": 12, "xmt3": 22},
+    {"xmr": 3, "xm40": 10, "xmt0": 3, "xmt1": 5, "xmt2": 9, "xmt3": 19},
+    {"xmr": 3, "xm40": 10, "xmt0": 2, "xmt1": 5, "xmt2": 10, "xmt3": 19},
+    {"xmr": 3, "xm40": 10, "xmt0": 2, "xmt1": 4, "xmt2": 10, "xmt3": 20},
 ]
 ROWS = 5
 ISRC_GATES = ["vg", "g0", "g1", "g2", "g3"]

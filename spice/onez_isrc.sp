@@ -9,14 +9,14 @@ xrb vg ib vss rppd w=1u l=64u
 * 1 pF holds the cascode gate; with only the 16 kohm resistor behind it, switching steps disturbed it for ns
 xcb vdd ib cap_cmim w=26u l=26u
 
-* fixed 40 uA
-xm40 a vg vdd vdd sg13_lv_pmos w=180u l=3u ng=60
+* fixed 33.3 uA
+xm40 a vg vdd vdd sg13_lv_pmos w=150u l=3u ng=50
 
 * trim legs, switched at the gate
-xmt0 a g0 vdd vdd sg13_lv_pmos w=42u l=3u ng=14 $ 9.33 uA a code, so 40 to 180 uA puts every corner's nominal code within 3 to 12
-xmt1 a g1 vdd vdd sg13_lv_pmos w=84u l=3u ng=28
-xmt2 a g2 vdd vdd sg13_lv_pmos w=168u l=3u ng=56
-xmt3 a g3 vdd vdd sg13_lv_pmos w=336u l=3u ng=112
+xmt0 a g0 vdd vdd sg13_lv_pmos w=36u l=3u ng=12 $ 8 uA a code, so 33.3 to 153.3 uA puts every corner's nominal code within 3 to 12
+xmt1 a g1 vdd vdd sg13_lv_pmos w=72u l=3u ng=24
+xmt2 a g2 vdd vdd sg13_lv_pmos w=144u l=3u ng=48
+xmt3 a g3 vdd vdd sg13_lv_pmos w=288u l=3u ng=96
 
 * dummy fingers at both ends of the five mirror rows
 xmd0 vdd vdd vdd vdd sg13_lv_pmos w=3u l=3u
@@ -56,7 +56,7 @@ xpt3 vg tb3 g3 vdd sg13_lv_pmos w=0.5u l=0.13u
 xut3 g3 t3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * cascode
-xmc s ib a a sg13_lv_pmos w=160u l=0.26u ng=20 $ 0.25 to 1.13 uA/um over the codes, keeps the droop under 0.5 % at ss_cold
+xmc s ib a a sg13_lv_pmos w=160u l=0.26u ng=20 $ 0.21 to 0.96 uA/um over the codes, keeps the droop under 0.5 % at ss_cold
 
 * steering pair
 * the switch width trades the ss_cold droop at code 15 against the gate load on the en and enb drivers

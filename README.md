@@ -153,7 +153,7 @@ lane for each net, and every device terminal reaches its lane on its own Metal3 
 `layout/snapshot.py` makes the pictures below from the GDS (several GDS files give one picture of
 the cells stacked).
 
-The current source has its 285 mirror fingers (3 um by 3 um) in five equal rows of 57. The middle
+The current source has its 245 mirror fingers (3 um by 3 um) in five equal rows of 49. The middle
 row is a palindrome around one reference finger, and the fourth and fifth rows repeat the second and
 first turned end for end, so every leg (`xmr`, `xm40`, `xmt0` to `xmt3`) has its centroid at the
 centre of the array. A dummy finger closes each row end. The output cascode
@@ -200,7 +200,7 @@ The three cells on one scale:
 
 | Cell | Configuration | Area | Row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| `onez_isrc` | `signoff/onez_isrc.toml` | 25293 um2 | droop at code 15, 0.25 to 0.76 V, at most 0.5% | 0.139 | 0.342 | 0.185 |
+| `onez_isrc` | `signoff/onez_isrc.toml` | 21965 um2 | droop at code 15, 0.25 to 0.76 V, at most 0.5% | 0.109 | 0.262 | 0.139 |
 | `onez_mdac` | `signoff/onez_mdac.toml` | 41586 um2 | sampling on-resistance, worst of 0.25, 0.5 and 0.75 V, at most 100 ohm | 58.6 | 88.1 | 50.0 |
 | `onez_zcd` | `signoff/onez_zcd.toml` | 20665 um2 | delay from `vxa` crossing `vzc` to the fall of `ena` (ns), 20 V/us ramp, at most 3.2 ns | 1.62 | 2.28 | 0.92 |
 
