@@ -157,7 +157,7 @@ drove ``outb`` to vdd, and its mirror drain sat at vdd. When the transient start
 by 0.2 V and pulled the large mirror gate with it, which the 10 uA reference restores only over
 about 0.5 us. B's ramp then ran at 49.9 mV/ns against A's 40.5 mV/ns in h2 of the first conversion,
 B's residues lay 15 mV high in h2 and 9.5 mV high in h8, and 13 codes were lost. B's window now also
-closes once the clock has been high for longer than a half-period (a timer of 68 ns at ff_hot), so
+closes once the clock has been high for longer than a half-period (a timer of about 70 ns at ff_hot), so
 no current source drives a floating output at the operating point. The first conversion of that
 process's deck, rerun alone with this timing generator, read 549.
 

@@ -83,7 +83,7 @@ xxfbo xfbo g c p0n vdd vss sg13g2_and3_1
 * operating point p0 from the logic may still be low, and an open window with the detector latch
 * untripped drove b's output to vdd and left its mirror slow to recover
 xcn cn c vdd vss sg13g2_inv_1
-xdh cn held vdd vss onez_tgen_late rl=240u $ 68 ns at ff_hot, never reached in a 50 ns half
+xdh cn held vdd vss onez_tgen_late rl=240u $ about 70 ns at ff_hot, never reached in a 50 ns half
 xxfb xfb held xfbo vdd vss sg13g2_nor2b_1
 xxsb xsb trka p0 l9dd vdd vss sg13g2_a21o_1
 

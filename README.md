@@ -135,8 +135,9 @@ starts h0, and the h1 that follows then starts late, so A's summing-node switch 
 stand-in h9 and start late; its input grid follows a plain h0.
 
 B's transfer window also closes once the clock has been high for longer than a half-period (a timer
-of 68 ns at ff_hot). A bench holds the clock high at the operating point, where the logic of the
-convert bench has not yet reset and `p0` is low, so B's window was open there, and with the
+of about 70 ns at ff_hot, whose node reaches 79% of half the supply by the end of a 50 ns high half
+at ff_hot and 37% at ss_cold). A bench holds the clock high at the operating point, where the logic
+of the convert bench has not yet reset and `p0` is low, so B's window was open there, and with the
 detector's latch untripped B's current source held `outb` at vdd.
 
 `sync` comes from the timing generator. It is high while A tracks `vin` and falls with A's sampling
