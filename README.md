@@ -49,6 +49,13 @@ named beside each figure, with estimated wire loads; runs before c45fe61 used th
 | `power.power_uw` (power) | at most 480 uW | 448 | | | 425 (e6f3a75) |
 | `noise.input_noise_uv` (stretch, an estimate from `.noise`) | 150 uV | not drawn | | | 332 / 245 / 541, all missed (139769f) |
 
+At 1812e3a, with the timing generator that lengthens A's tracking of `vin` and guards B's window
+(see Timing), `signoff sim signoff/onez.toml convert --corner ss_cold` gives an INL of 2.07 LSB and
+end errors of 6 LSB (trim code 6), and the stage bench at ss_cold (at 40f97d4, the same circuit) gives
+a history of 0.32 mV and a residue of 1.66 mV, both still missed, with offset -0.84 mV, trim code 5 and
+15.41 ns. A copy of the configuration without the drawn cells gave 0.86 mV of residue and 0.13 mV of
+history at ss_cold at 8ce9b48 (trim code 2). Neither bench was run at tt or ff_hot after the change.
+
 The cells' own rows, on their extracted netlists, are under Layout. Rows of the behavioural model,
 its agreement with the transistors and the logic's bench, reset test and flow are not built yet, and
 stand in `signoff/pending` with the undrawn detector and the faults still to be written. The
