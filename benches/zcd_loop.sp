@@ -4,6 +4,8 @@ onez_zcd loop gain of the threshold inverter around its feedback resistor
 
 vdd vdd 0 {vdd}
 vss vss 0 0
+* the main configuration simulates the detector extracted and flat, so the inverter comes from the schematic
+.include $ROOT/spice/onez_zcd.sp
 xthr x2 fb o3 vdd vss onez_zcd_thr
 
 * x2 also carries the drains of the second stage, o3 the next inverter and the latch

@@ -210,7 +210,7 @@ The three cells on one scale:
 |---|---|---|---|---|---|---|
 | `onez_isrc` | `signoff/onez_isrc.toml` | 21965 um2 | droop at code 15, 0.25 to 0.76 V, at most 0.5% | 0.109 | 0.262 | 0.139 |
 | `onez_mdac` | `signoff/onez_mdac.toml` | 41586 um2 | sampling on-resistance, worst of 0.25, 0.5 and 0.75 V, at most 100 ohm | 58.6 | 88.1 | 50.0 |
-| `onez_zcd` | `signoff/onez_zcd.toml` | 20665 um2 | delay from `vxa` crossing `vzc` to the fall of `ena` (ns), 20 V/us ramp, at most 3.2 ns | 1.62 | 2.28 | 0.92 |
+| `onez_zcd` | `signoff/onez_zcd.toml` | 20665 um2 | delay from `vxa` crossing `vzc` to the fall of `ena` (ns), 20 V/us ramp, at most 2.3 ns | 1.62 | 2.28 | 0.92 |
 
 The figures are from `signoff run` of each configuration on the extracted netlists, where DRC and
 LVS pass. The schematics have lost their estimated wire loads. The schematic alone gives 68.6 ohm
