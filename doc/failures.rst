@@ -160,6 +160,15 @@ output cascode (160 um) and both steering switches (16 um) were widened, which b
 on the extracted cell. The stage bench then found codes 11 at ff_hot and 4 at ss_cold (580900f,
 gear integration).
 
+Once ``onez_zcd`` was drawn, its wiring added 0.3 to 0.35 ns of delay (1.62 ns against 1.37 ns at tt,
+2.28 against 1.93 ns at ss_cold), and the current that each corner needs fell by about 18%. The law
+is now 33.3 + 8 uA a code (50 fingers fixed, 12 for the least significant leg, 245 in all), which
+keeps the relative step near 13% at ss_cold, where the current is lowest, so that the offset after
+trim stays within about 1.6 mV. The stage bench finds codes 6 / 3 / 11 at tt / ss_cold / ff_hot
+(ffec6e9, all three cells extracted). The first drawing of the detector, in one row under long
+lanes, had added 0.8 to 1.05 ns, which left no trim law that met both the transfer time at ss_cold
+and the trim resolution; the detector is now drawn in two rows with its signal path on short lanes.
+
 First conversion after reset at ss_cold
 ---------------------------------------
 In one of the four processes of the convert bench at ss_cold, 0.516 V read 557 against an ideal 544
