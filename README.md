@@ -356,13 +356,13 @@ and comparator), `benches/blocks/tgen.toml` (timing generator) and `benches/bloc
 
 `make crossings` runs each block's shortest bench on `crossings/crossings.toml`, whose corners are ss
 at 1.08 V and 85 C, ff at 1.08 V and 85 C, ff at 1.32 V and 0 C, sf and fs at 1.2 V and 27 C, and tt
-with worst-case and with best-case passives. `isrc_dc`, `mdac_transfer` and `cmp_decision` were run
-at cbd918d (after the 9.33 uA trim step), `zcd_bias` and `tgen_timing` at c45fe61, all on the
+with worst-case and with best-case passives. `isrc_dc` was run at the 33.3 + 8 uA law
+at 3713bf3, `mdac_transfer` and `cmp_decision` at cbd918d, `zcd_bias` and `tgen_timing` at c45fe61, all on the
 schematic, with these results.
 
 | Bench | Result over the seven corners |
 |---|---|
-| `isrc_dc` | 40.5 to 40.9 uA at code 0 and 180.3 to 180.8 uA at code 15; the current falls by up to 0.84% from 0.25 to 0.76 V at code 15 at ss with 1.08 V and 85 C, and 0.52% at ff with 1.08 V and 85 C, over the 0.5% of the plan (0.10 to 0.20% elsewhere) |
+| `isrc_dc` | 33.8 to 34.1 uA at code 0 and 153.9 to 154.6 uA at code 15; the current falls by up to 0.60% from 0.25 to 0.76 V at code 15 at ss with 1.08 V and 85 C, over the 0.5% of the plan, and 0.40% at ff with 1.08 V and 85 C (0.08 to 0.15% elsewhere) |
 | `mdac_transfer` | output error -1.05 to 1.31 mV (ff at 1.32 V and 0 C: -1.05 to -1.02 mV; ss at 1.08 V and 85 C: 1.28 to 1.31 mV), its spread over the five levels at most 0.05 mV |
 | `cmp_decision` | every sign right; slowest decision 1.21 ns (1 mV below 0.5625 V at ss with 1.08 V and 85 C) |
 | `zcd_bias` | 10.02 to 10.11 uA in each input pair at every corner, within 0.90 to 1.20% from 0.39 V to 0.3 V below vdd (run again with the deck on `benches/blocks/zcd.toml`; the first run failed at the three hot and cold corners, because the deck then set its own temperature) |
