@@ -357,7 +357,7 @@ and comparator), `benches/blocks/tgen.toml` (timing generator) and `benches/bloc
 `make crossings` runs each block's shortest bench on `crossings/crossings.toml`, whose corners are ss
 at 1.08 V and 85 C, ff at 1.08 V and 85 C, ff at 1.32 V and 0 C, sf and fs at 1.2 V and 27 C, and tt
 with worst-case and with best-case passives. `isrc_dc` was run at the 33.3 + 8 uA law
-at 3713bf3, `mdac_transfer` and `cmp_decision` at cbd918d, `zcd_bias` and `tgen_timing` at c45fe61, all on the
+at 3713bf3, `mdac_transfer` and `cmp_decision` at cbd918d, `zcd_bias` and `tgen_timing` at 0e58204, all on the
 schematic, with these results.
 
 | Bench | Result over the seven corners |
@@ -365,8 +365,8 @@ schematic, with these results.
 | `isrc_dc` | 33.8 to 34.1 uA at code 0 and 153.9 to 154.6 uA at code 15; the current falls by up to 0.60% from 0.25 to 0.76 V at code 15 at ss with 1.08 V and 85 C, over the 0.5% of the plan, and 0.40% at ff with 1.08 V and 85 C (0.08 to 0.15% elsewhere) |
 | `mdac_transfer` | output error -1.05 to 1.31 mV (ff at 1.32 V and 0 C: -1.05 to -1.02 mV; ss at 1.08 V and 85 C: 1.28 to 1.31 mV), its spread over the five levels at most 0.05 mV |
 | `cmp_decision` | every sign right; slowest decision 1.21 ns (1 mV below 0.5625 V at ss with 1.08 V and 85 C) |
-| `zcd_bias` | 10.02 to 10.11 uA in each input pair at every corner, within 0.90 to 1.20% from 0.39 V to 0.3 V below vdd (run again with the deck on `benches/blocks/zcd.toml`; the first run failed at the three hot and cold corners, because the deck then set its own temperature) |
-| `tgen_timing` | ran at every corner (the deck prints times only) |
+| `zcd_bias` | 10.02 to 10.11 uA in each input pair at every corner, within 0.90 to 1.20% from 0.39 V to 0.3 V below vdd |
+| `tgen_timing` | `sync` falls 2.27 to 3.38 ns after A's summing-node switch opens (at least 1 ns in the project row); the guard on B's window stays below 0.06 V while its timer reaches at most 43% of half the supply in a 50 ns half-period |
 
 The current source therefore misses its droop budget at low supply and 85 C, and is listed in
 `signoff/pending`.
