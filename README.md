@@ -252,7 +252,9 @@ inverter nodes `x2`, `o3` and `o4`, which are driven by 0.5 um to 2 um devices, 
 
 The stage bench at tt (`ONEZ_PROCESSES=2 signoff sim signoff/onez.toml stage --corner tt`) was run
 with the detector extracted in its present two-row layout, in the single-row layout that it
-replaced, and on its schematic, `onez_mdac` and `onez_isrc` extracted in all three. The detector's
+replaced, and on its schematic, `onez_mdac` and `onez_isrc` extracted in all three. These runs used
+the timing generator of that time; the two-row run had trapezoidal integration and the trim law
+40 + 9.33 uA a code, the other two gear integration and 40 + 6.67 uA a code. The detector's
 added delay shows as overshoot at code 8, and the trim search takes it back by lowering the charging
 current. With the single row, this took code 3, the lowest code that `trim_range` allows, and the
 transfer 17.6 ns. With two rows, the search settles at code 4 and the transfer takes 13.6 ns. The
