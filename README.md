@@ -24,37 +24,41 @@ a 4-bit trim of the charging current cancels the remaining overshoot. The supply
 
 ## Results
 
-The extracted column is from the CI run of 139769f (`HOME= bash .ci/run` on a clean clone), in which
-`onez_mdac` and `onez_isrc` are simulated as Magic's extraction with their fingers joined and
-`onez_zcd`, `onez_cmp` and `onez_tgen` as schematics. The schematic column is from earlier runs,
-named beside each figure, with estimated wire loads; runs before c45fe61 used the earlier stage bench
-(A alone, read at h1 + 49 ns) and the trim law 50 + 5.33 uA a code.
+The extracted columns are from the CI run of c44db9e (`CI=true HOME= bash .ci/run` on a clean
+clone), in which `onez_mdac`, `onez_isrc` and `onez_zcd` are simulated as Magic's extraction with
+their fingers joined, and `onez_cmp`, `onez_tgen` and the kit gates as schematics. The schematic
+column is from earlier runs, named beside each figure, with estimated wire loads; runs before
+c45fe61 used the earlier stage bench (A alone, read at h1 + 49 ns) and the trim law 50 + 5.33 uA a
+code. The CI run of 139769f, with only the MDAC and the current source drawn, is given in the last
+column.
 
-| Figure | Limit | Extracted tt | Extracted ss_cold | Extracted ff_hot | Schematic tt / ss_cold / ff_hot (run) |
-|---|---|---|---|---|---|
-| `convert.inl_lsb` (convert, convert_typical) | at most 3 LSB | 0.93 | 8.0 (missed) | 0.93 | 2.27 (bb962d3) / 3.4 (9019e3c) / 1.2 (ef72462) |
-| `convert.end_error_lsb` (project row convert_ends) | at most 12 LSB | 1 | 9 | 6 | 1 (bb962d3) / 3 / 1 |
-| `stage.transfer_ns` (settle, worse of A and B) | at most 20 ns | 10.59 | 15.41 | 7.04 | 11.76 (c45fe61) / 16.9 / 7.6 (e6f3a75) |
-| `stage.offset_mv` (offset, worse of A and B) | within +-2 mV | 0.29 | -0.88 | -1.29 | 0.40 (c45fe61) / 0.92 / 0.37 (e6f3a75) |
-| `stage.offset_untrimmed_mv` (printed, code 8 at 0.5 V) | | -1.66 | 5.72 | -14.32 | 4.83 (c45fe61) / 13.27 / -6.84 (e6f3a75) |
-| `stage.residue_error_mv` (residue, worse of A and B) | at most 1 mV | 0.50 | 1.59 (missed) | 0.61 | 0.33 (c45fe61) / 0.92 / 0.84 (e6f3a75) |
-| `stage.history_mv` (project row history) | at most 0.25 mV | 0.16 | 1.18 (missed) | 0.03 | 0.63 (c45fe61, B released in the early h9) |
-| `stage.trim_code` (project row trim_range) | 3 to 12 | 9 | 5 | 15 (missed) | 6 (c45fe61) / 2 / 12 (e6f3a75) |
-| `mdac_ratio.ratio_error_pct` (project row mdac_ratio) | within +-0.1% | -0.0087 | -0.0087 | -0.0088 | 0.0001 / 0.00002 / 0.0000 (c45fe61) |
-| `timing.sync_after_sample_ns` (project row sync_after_sample) | at least 1 ns | not drawn | | | 2.80 / 4.49 / 1.79 (139769f) |
-| `zcd_loop.phase_margin_deg` (project row zcd_stability) | at least 45 degrees | not drawn | | | 58.0 / 61.9 / 59.8 (139769f) |
-| `offset_mc.offset_mv`, sigma of 20 samples (offset_sigma) | at most 2 mV | 2.66 (missed) | | | 2.52 (f212405) |
-| `offset_mc.offset_b_mv`, sigma of 20 samples (project row offset_b_sigma) | at most 2 mV | 2.47 (missed) | | | 2.71 (f212405) |
-| `offset_mc.offset_diff_mv`, sigma of 20 samples (printed) | | 2.26 | | | 1.91 (f212405) |
-| `power.power_uw` (power) | at most 480 uW | 448 | | | 425 (e6f3a75) |
-| `noise.input_noise_uv` (stretch, an estimate from `.noise`) | 150 uV | not drawn | | | 332 / 245 / 541, all missed (139769f) |
+| Figure | Limit | Extracted tt | Extracted ss_cold | Extracted ff_hot | Schematic tt / ss_cold / ff_hot (run) | 139769f tt / ss_cold / ff_hot |
+|---|---|---|---|---|---|---|
+| `convert.inl_lsb` (convert, convert_typical) | at most 3 LSB | 0.87 | 2.0 | 1.67 | 2.27 (bb962d3) / 3.4 (9019e3c) / 1.2 (ef72462) | 0.93 / 8.0 / 0.93 |
+| `convert.end_error_lsb` (project row convert_ends) | at most 12 LSB | 2 | 8 | 3 | 1 (bb962d3) / 3 / 1 | 1 / 9 / 6 |
+| `stage.transfer_ns` (settle, worse of A and B) | at most 20 ns | 13.02 | 19.71 | 8.15 | 11.76 (c45fe61) / 16.9 / 7.6 (e6f3a75) | 10.59 / 15.41 / 7.04 |
+| `stage.offset_mv` (offset, worse of A and B) | within +-2 mV | -0.35 | -1.47 | -0.42 | 0.40 (c45fe61) / 0.92 / 0.37 (e6f3a75) | 0.29 / -0.88 / -1.29 |
+| `stage.offset_untrimmed_mv` (printed, code 8 at 0.5 V) | | 5.49 | 14.53 | -8.15 | 4.83 (c45fe61) / 13.27 / -6.84 (e6f3a75) | -1.66 / 5.72 / -14.32 |
+| `stage.residue_error_mv` (residue, worse of A and B) | at most 1 mV | 0.45 | 1.52 (missed) | 1.14 (missed) | 0.33 (c45fe61) / 0.92 / 0.84 (e6f3a75) | 0.50 / 1.59 / 0.61 |
+| `stage.history_mv` (project row history) | at most 0.25 mV | 0.10 | 0.49 (missed) | 0.03 | 0.63 (c45fe61, B released in the early h9) | 0.16 / 1.18 / 0.03 |
+| `stage.trim_code` (project row trim_range) | 3 to 12 | 6 | 3 | 11 | 6 (c45fe61) / 2 / 12 (e6f3a75) | 9 / 5 / 15 |
+| `mdac_ratio.ratio_error_pct` (project row mdac_ratio) | within +-0.1% | -0.0087 | -0.0087 | -0.0088 | 0.0001 / 0.00002 / 0.0000 (c45fe61) | -0.0087 / -0.0087 / -0.0088 |
+| `timing.sync_after_sample_ns` (project row sync_after_sample) | at least 1 ns | 2.79 | 4.48 | 1.78 | (the timing generator is not drawn) | 2.80 / 4.49 / 1.79 |
+| `zcd_loop.phase_margin_deg` (project row zcd_stability) | at least 45 degrees | 57.96 | 61.86 | 59.75 | (the inverter comes from the schematic) | 58.0 / 61.9 / 59.8 |
+| `offset_mc.offset_mv`, sigma of 20 samples (offset_sigma) | at most 2 mV | 2.58 (missed) | | | 2.52 (f212405) | 2.66 |
+| `offset_mc.offset_b_mv`, sigma of 20 samples (project row offset_b_sigma) | at most 2 mV | 3.13 (missed) | | | 2.71 (f212405) | 2.47 |
+| `offset_mc.offset_diff_mv`, sigma of 20 samples (printed) | | 2.27 | | | 1.91 (f212405) | 2.26 |
+| `power.power_uw` (power) | at most 480 uW | 468 | | | 425 (e6f3a75) | 448 |
+| `noise.input_noise_uv` (stretch, an estimate from `.noise`) | 150 uV | 312 | 230 | 506 | 332 / 245 / 541 (139769f), all missed | |
 
-At 1812e3a, with the timing generator that lengthens A's tracking of `vin` and guards B's window
-(see Timing), `signoff sim signoff/onez.toml convert --corner ss_cold` gives an INL of 2.07 LSB and
-end errors of 6 LSB (trim code 6), and the stage bench at ss_cold (at 40f97d4, the same circuit) gives
-a history of 0.32 mV and a residue of 1.66 mV, both still missed, with offset -0.84 mV, trim code 5 and
-15.41 ns. A copy of the configuration without the drawn cells gave 0.86 mV of residue and 0.13 mV of
-history at ss_cold at 8ce9b48 (trim code 2). Neither bench was run at tt or ff_hot after the change.
+Between the two CI runs the detector was drawn, the trim law became 33.3 + 8 uA a code, the core's
+transients moved from gear to trapezoidal integration, and the timing generator gained the longer
+tracking of `vin` after the early h9, the short h9 preset and the guard on B's window (see Timing).
+The convert row is now met at every corner. The residue misses at ss_cold (the current source's
+headroom near 0.7 V of output, doc/failures.rst) and newly at ff_hot, where its cause was not
+examined. The history row misses at ss_cold, where the lower current of trim code 3 makes the h9
+transfer longer and leaves A less time to track `vin`. The settle row holds at ss_cold with 0.3 ns to
+spare.
 
 The cells' own rows, on their extracted netlists, are under Layout. Rows of the behavioural model,
 its agreement with the transistors and the logic's bench, reset test and flow are not built yet, and
@@ -340,9 +344,13 @@ side at the same load, one trim run of the core before the timing generator gain
 nanosecond. With `onez_isrc` and `onez_mdac` extracted and their fingers joined, the earlier form of
 the stage bench took 1206 CPU s at tt (`/usr/bin/time`, 389fc0a, load about 8), and the convert bench
 on the schematic 6058 CPU s (`/usr/bin/time`, bb962d3, load about 8). No `farm-bench` run was made
-of the present benches. Each command bench's `minutes` allows for a CI run in which every bench
-shares the cores. The whole CI run of 139769f on a clean clone took 61 minutes on 8 cores and 476
-CPU minutes (`/usr/bin/time`), over the aim of 200 CPU minutes, which `signoff/pending` lists.
+of the present benches. With trapezoidal integration, the stage bench took 1385 CPU s at tt
+(`/usr/bin/time`, cbd918d, detector on schematic, load about 10), and the convert bench with all
+three cells extracted 5454 CPU s at ss_cold (c44db9e, load about 10), of which one of its four
+processes took about 12 minutes longer than the others. Each command bench's `minutes` allows for a
+CI run in which every bench shares the cores. The whole CI run of c44db9e on a clean clone took 63
+minutes on 8 cores and 421 CPU minutes (`/usr/bin/time`; 476 at 139769f), over the aim of 200 CPU
+minutes, which `signoff/pending` lists.
 
 The planted fault `tests/cases/c2_size.patch` leaves one of the four C2 units out of the
 common-centroid plan, in the layout script and the schematic alike, so that LVS still matches and C2
