@@ -283,13 +283,13 @@ passes DRC and LVS and fails the on-resistance row at ss_cold (114 ohm).
 
 ## Benches
 
-| Bench | Kind | Rows | What it does | CPU at tt |
+| Bench | Kind | Rows | What it does | CPU (at tt unless named) |
 |---|---|---|---|---|
-| `stage` | command (`benches/stage.py`) | settle, offset, offset_untrimmed, residue, history | the whole analog core with no logic. Each level is sampled by A in h0 and then formed by A in h1, B in h2 and A in h3. Trim search: codes 0, 8 and 15 at 0.5 V side by side, offset of B after A and A after B, and the code nearest the crossing of the line through the two codes that bracket zero; code 8 there gives the offset before trim. Then 9 levels from 0.26 to 0.74 V at the found code, 0.1 mV either side of each threshold, the input history cases, and `vthp` and `vthn` moved by 30 mV, in five runs | 26.7 min (see below) |
+| `stage` | command (`benches/stage.py`) | settle, offset, offset_untrimmed, residue, history | the whole analog core with no logic. Each level is sampled by A in h0 and then formed by A in h1, B in h2 and A in h3. Trim search: codes 0, 8 and 15 at 0.5 V side by side, offset of B after A and A after B, and the code nearest the crossing of the line through the two codes that bracket zero; code 8 there gives the offset before trim. Then 9 levels from 0.26 to 0.74 V at the found code, 0.1 mV either side of each threshold, the input history cases, and `vthp` and `vthn` moved by 30 mV, in five runs | 23.1 min (trapezoidal, cbd918d; see below) |
 | `offset_mc` | deck | offset_sigma, offset_b_sigma, offset_difference_sigma (printed) | at 0.5 V and code 8, B's residue after A and A's after B, 20 fixed-seed mismatch samples | 21.4 min (before the change to 166 ns a sample) |
 | `mdac_ratio` | deck | mdac_ratio | C1/C2 of `onez_mdac` through its own switches: with `vx` floating, C1's bottom plate steps from vcm to vrefp and back, then the output steps by 0.25 V from a source, and the two `vx` steps give the ratio | 2 s |
 | `noise` | deck | noise (stretch) | `.noise` of the detector at its trip point, referred to its input | 3 s |
-| `convert` | command (`benches/convert.py`) | convert, convert_typical, convert_ends | trim from the stage offsets at codes 0 and 15, interpolated, then 16 levels from 0.26 to 0.74 V as four processes of four back-to-back conversions, each level after one whose ideal h9 state lies far from it (printed), with `onez_seq` in Icarus through `d_cosim`; a register clocked by the fall of `sync` moves `vin` to the next level through the 5 kohm source with a 2 ns edge | 101 min at tt (schematic, bb962d3) |
+| `convert` | command (`benches/convert.py`) | convert, convert_typical, convert_ends | trim from the stage offsets at codes 0 and 15, interpolated, then 16 levels from 0.26 to 0.74 V as four processes of four back-to-back conversions, each level after one whose ideal h9 state lies far from it (printed), with `onez_seq` in Icarus through `d_cosim`; a register clocked by the fall of `sync` moves `vin` to the next level through the 5 kohm source with a 2 ns edge | 91 min at ss_cold (all three cells extracted, c44db9e) |
 | `timing` | deck (`benches/blocks/tgen_timing.sp`) | sync_after_sample | the timing generator alone, with one early h9 that trips and one that times out | 85 s |
 | `zcd_loop` | deck | zcd_stability | loop gain of the detector's threshold inverter around its feedback resistor (voltage and current injection) | 2 s |
 | `power` | deck | power | the first conversion after reset, with `onez_seq` synthesized by Yosys onto kit cells (`build/onez_seq_syn.sp`) | 13.9 min |
