@@ -152,10 +152,10 @@ Trim range with the extracted cells
 With ``onez_mdac`` and ``onez_isrc`` extracted, the wiring on ``vx`` and ``out`` (79 and 73 fF
 against 10 and 40 fF estimated) raised the charging current that each corner needs by about 30%:
 73 uA at ss_cold and about 143 uA at ff_hot. The law of 40 + 6.67 uA a code put ff_hot at code 15,
-and a ratio of 1.96 fits codes 3 to 12 only with a step near 8 uA or more. The step is now 9.33 uA
-(14 mirror fingers for the least significant leg, 40 to 180 uA). An even finger count for every
-leg cannot be split into five palindromic rows, so the rows are now point reflections of each other
-around a palindromic middle row. At 180 uA the code-15 droop at ss_cold rose to 0.97%, and the
+and a ratio of 1.96 fits codes 3 to 12 only with a step near 8 uA or more. The step first became 9.33 uA
+(14 mirror fingers for the least significant leg, 40 to 180 uA). A leg of 14 fingers cannot be
+split into five palindromic rows, each of which needs an even count, so the rows are now point
+reflections of each other around a palindromic middle row. At 180 uA the code-15 droop at ss_cold rose to 0.97%, and the
 output cascode (160 um) and both steering switches (16 um) were widened, which brings it to 0.34%
 on the extracted cell. The stage bench then found codes 11 at ff_hot and 4 at ss_cold (580900f,
 gear integration).
