@@ -5,20 +5,10 @@ import os
 
 import numpy as np
 
-TABLES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "tables")
-CORNERS = {"tt": 1.2, "ss_cold": 1.08, "ff_hot": 1.32}
-
-# pelgrom constants of sg13g2_moslv_mismatch.lib (mV um, per device)
-AVT_NMOS = 3.9
-AVT_PMOS = 2.2
-# absolute length spread of the same library, per device
-SIGMA_DL_UM = 0.002
+from size_zcd import (AVT_NMOS, AVT_PMOS, CORNERS, IBIAS_UA, RHIGH_SHEET, TABLES, at_length, load,
+                      pair_sigma_mv, rppd_ohm)
 
 VZC = 0.47
-IBIAS_UA = 10.0
-RPPD_SHEET = 260.0
-RPPD_DW_UM = 0.006
-RHIGH_SHEET = 1360.0
 
 PAIR_W, PAIR_L, PAIR_UA = 96.0, 0.4, 17.5
 TAIL_W = 56.0
@@ -28,36 +18,6 @@ CASCODE_W, CASCODE_L = 8.0, 0.26
 STAGE2_W, STAGE2_L, STAGE2_UA = 8.0, 0.4, 10.0
 MIRROR_W, MIRROR_L = 3.0, 0.8
 INVERTER_N_W, INVERTER_P_W, INVERTER_L = 1.0, 2.0, 0.3
-
-
-def load(kind, corner):
-    path = os.path.join(TABLES, f"{kind}_{corner}.csv")
-    return np.genfromtxt(path, delimiter=",", names=True, skip_header=1)
-
-
-def at_length(table, length, id_per_um):
-    """Table values at a current density, interpolated linearly between the stored lengths."""
-    lengths = np.unique(table["l_um"])
-    below = lengths[lengths <= length].max()
-    above = lengths[lengths >= length].min()
-    picks = []
-    for stored in (below, above):
-        rows = table[np.isclose(table["l_um"], stored)]
-        rows = rows[np.argsort(rows["id_ua_per_um"])]
-        picks.append({field: float(np.interp(id_per_um, rows["id_ua_per_um"], rows[field]))
-                      for field in ("vgs", "gm_id", "gain", "ft_ghz", "vdsat")})
-    weight = 0.0 if above == below else (length - below) / (above - below)
-    return {field: (1 - weight) * picks[0][field] + weight * picks[1][field] for field in picks[0]}
-
-
-def pair_sigma_mv(avt, w, l, gm_id):
-    area = avt * np.sqrt(2.0) / np.sqrt(w * l)
-    length = np.sqrt(2.0) * SIGMA_DL_UM / l / gm_id * 1e3
-    return np.hypot(area, length)
-
-
-def rppd_ohm(w, l):
-    return RPPD_SHEET * l / (w + RPPD_DW_UM)
 
 
 def main():
