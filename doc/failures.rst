@@ -169,6 +169,13 @@ trim stays within about 1.6 mV. The stage bench finds codes 6 / 3 / 11 at tt / s
 lanes, had added 0.8 to 1.05 ns, which left no trim law that met both the transfer time at ss_cold
 and the trim resolution; the detector is now drawn in two rows with its signal path on short lanes.
 
+A lower detector threshold was tried against the single-row drawing first: ``vzc`` 0.46 V with the
+presets 32 mV lower (0.153 and 0.088 V), so that the larger overshoot budget would keep the current
+up. At tt the trim code came out at 6 and the transfer at 11.8 ns, but the offset step between codes
+grew with the budget (4.4 mV a code at tt, 5 mV at ss_cold), the offset after trim reached 2.37 mV
+at ss_cold and the residue 1.26 / 2.25 mV at tt / ss_cold (stage bench, all three cells extracted,
+one run each). ``vzc`` stays at 0.475 V.
+
 First conversion after reset at ss_cold
 ---------------------------------------
 In one of the four processes of the convert bench at ss_cold, 0.516 V read 557 against an ideal 544

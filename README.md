@@ -216,8 +216,8 @@ The three cells on one scale:
 | `onez_mdac` | `signoff/onez_mdac.toml` | 41586 um2 | sampling on-resistance, worst of 0.25, 0.5 and 0.75 V, at most 100 ohm | 58.6 | 88.1 | 50.0 |
 | `onez_zcd` | `signoff/onez_zcd.toml` | 20665 um2 | delay from `vxa` crossing `vzc` to the fall of `ena` (ns), 20 V/us ramp, at most 2.3 ns | 1.62 | 2.28 | 0.92 |
 
-The figures are from `signoff run` of each configuration on the extracted netlists, where DRC and
-LVS pass. The schematics have lost their estimated wire loads. The schematic alone gives 68.6 ohm
+The figures are from `signoff run` of each configuration in the CI run of c44db9e, on the extracted
+netlists, where DRC and LVS pass. The schematics have lost their estimated wire loads. The schematic alone gives 68.6 ohm
 at ss_cold for the MDAC row. The difference comes from the wiring on the boosted gate `gtrk` and on
 the two plates of its boost capacitor (34, 32 and 44 fF), which lowers the boost. The extracted
 wiring capacitance of the nodes that the schematic used to estimate is:
