@@ -202,8 +202,60 @@ rises from 0.714 to 0.764 V (the cascode keeps 0.11 V across it) and the mirror 
 of the receiving MDAC's sampling switches off, whose channel was the other suspect, left the error at
 0.74 V unchanged (-3.46 against -3.47 mV). With the extracted cells the grid sample at 0.74 V also
 comes 0.35 V after the previous level, ``vin`` is still 6 mV from its level and rising at the sample,
-and that point reads 0.6 mV lower than the same level settled. The mend lies in ``onez_isrc`` (more
-headroom for the cascode and the steering switch at the top of the range) and is not made here.
+and that point reads 0.6 mV lower than the same level settled. The attempts on ``onez_isrc`` follow in the
+next section.
+
+Residue at the ends of the range, and cascode switches
+------------------------------------------------------
+What was run: closed-loop decks of the stage bench's fixture with one level a run and A's first
+residue after its h0 read (nine levels from 0.26 to 0.74 V, outputs 0.27 to 0.73 V), the core of
+ffec6e9 with ``onez_mdac`` and ``onez_zcd`` extracted, ``onez_isrc`` extracted or on schematic, and
+trim codes 6 / 3 / 11 (tt / ss_cold / ff_hot). The figure is the largest deviation of A's output error
+from its mean over the nine. These decks are a study run by hand; the rows' figures are the stage
+bench's. Beside them, an isolated deck drove ``onez_isrc`` from the detector's kit gates (``nor2_2``
+and ``nand3_1``) into 1.5 pF and stopped it at the load's crossing with no delay.
+
+The steering switch has its gate at 0 V, so it stays in saturation only while the output lies below
+the PMOS threshold (about 0.45 V at ss_cold, 0.3 V at ff_hot) and is in triode above, where its
+source ``s`` follows the output (0.65 to 0.77 V at ss_cold, 0.57 to 0.77 V at ff_hot). No width
+moves that point. In the isolated deck the current at the trip falls by 7 / 8 / 7 % from 0.27 to
+0.74 V, because ``s`` and the mirror drain take charge from the ramp, and the charge after the trip
+rises by 1.0 / 0.9 / 1.2 mV at the output, because the switch turns off later from a higher source
+and releases more channel charge. At ss_cold the first term wins and the top of the range reads low;
+at ff_hot the second wins and it reads high. At ff_hot the lowest output also reads 0.5 mV below the
+next; its ramp lasts 2.6 ns, with the summing node starting 72 mV below the trip point, and that was
+not pursued. The stage bench's worst ss_cold sample (1.52 mV in CI) is the grid sample at 0.74 V
+after a full unit at 0.68 V: A's tracking from its a3 state leaves ``vin`` 6 mV short of its level,
+and in the nanosecond before the summing-node switch opens ``vin`` and ``vx`` are kicked by 2 to 3
+mV (a rerun of that deck with the reset switch's gate saved). With ``vin`` settled, the closed-loop
+decks give 0.87 mV there.
+
+A current source whose steering switches are its cascodes (``spice/onez_isrc_cascode_switch.sp``, not
+included by the core) removes the switch from triode: the separate cascode goes, each switch's gate
+moves between vdd and a bias ``ibd`` from the replica branch, and the source of the switch is the mirror
+drain. Two attempts were run on its schematic in the extracted core:
+
+============================================  ====================  ====================  ====================  ====================
+Figure (closed-loop decks, codes 6 / 3 / 11)  present, extracted    present, schematic    cascode switches      with ``xcc``
+============================================  ====================  ====================  ====================  ====================
+largest deviation of A's error                0.22 / 0.87 / 1.30    0.79 / 0.33 / 2.24    0.21 / 0.68 / 0.52    0.22 / 0.65 / 0.77
+mean error of A at the output                 -0.5 / -3.0 / -0.6    +1.4 / -1.6 / +2.4    +9.5 / +6.4 / +13.4   +3.7 / +1.2 / +7.2
+longest transfer at ss_cold                   19.6 ns               19.6 ns               20.8 ns               20.8 ns
+============================================  ====================  ====================  ====================  ====================
+
+Values in mV at tt / ss_cold / ff_hot. The DC droop at code 15 of both attempts is 0.35 / 0.49 /
+0.32 %. The first attempt (32 um switches, a 128 um bias resistor) made the ff_hot top flat, but the
+gate-drain overlap of the switch puts charge on the output at turn-off (11.8 to 12.2 against 6.9 to
+7.8 mV of overshoot with no detector delay at ss_cold in the isolated deck, with a 112 um resistor),
+so the trim must lower the current, and the mirror drain rises 34 mV over the output range (the
+switch's gain is about 14), so the ramp runs 3 % below its DC current. The second adds 2.5 um of MIM
+from ``en`` to the output, which takes that charge back, but the transfer at ss_cold code 3 stays at
+20.8 ns, over the 20 ns of the settle row, so neither is taken. At ss_cold the bias has no room
+left: code 3 needs the mirror drain 0.1 V above the top output, code 15 raises it by 50 mV while the
+mirror needs about 0.15 V, and a 112 um resistor gave code 3 its room (0.52 mV at ss_cold) where the
+droop at code 15 is already 0.55 % at 120 um and 1.32 % at 96 um; 16 um switches gave 0.96 % at code
+15, and 0.18 um switches left the current 5 % low at 0.74 V at ss_cold. Left: a wider ``vzc`` margin
+or a shorter detector delay to buy back the transfer time, and the short ramps at ff_hot.
 
 Stage offset over mismatch
 --------------------------
