@@ -1,0 +1,144 @@
+"""Block simulations at a bench's corner that give the behavioural model its parameters."""
+
+import os
+
+import numpy as np
+
+from onez import levels, measure, modelfit, sim, stagebench
+
+CODES = list(range(16))
+FIT_CODES = (0, 15)
+MEMORY_CODE = 8
+MEMORY_TARGET = 0.74
+MEMORY_STARTS = (0.26, 0.74)
+SWEEP = (0.2, 0.8, 0.025)
+THRESHOLDS = {"vthp": 0.5625, "vthn": 0.4375}
+
+
+def body_without_title(path):
+    with open(os.path.join(sim.ROOT, path)) as handle:
+        lines = handle.read().splitlines()
+    return "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
+
+
+def capacitor_shares(site):
+    """C1 and C2 of onez_mdac over the whole summing-node capacitance, from steps on each bottom
+    plate through the cell's own switches (the deck of the mdac_ratio row, read here again)."""
+    body = body_without_title("benches/mdac_ratio.sp").replace(
+        'echo "ratio_error_pct = $&ratio_error"', 'echo "caps share_c1=$&share_c1 share_c2=$&share_c2"')
+    if "echo \"caps" not in body:
+        raise sim.SimulationError("benches/mdac_ratio.sp no longer prints its ratio")
+    folder = os.path.join(site["folder"], "caps")
+    log = sim.run(folder, sim.deck(site, "onez model capacitors", body), 600)
+    rows = sim.values(log, "caps")
+    if len(rows) != 1:
+        raise sim.SimulationError(f"{len(rows)} capacitor rows")
+    return rows[0]["share_c1"], rows[0]["share_c2"]
+
+
+def isrc_body(vdd):
+    start, stop, step = SWEEP
+    lines = ["vdd vdd 0 {vdd}", "iref ib 0 10u", "ven en 0 {vdd}", "venb enb 0 0"]
+    lines += [f"vt{bit} t{bit} 0 0" for bit in range(4)]
+    lines += ["xdut ib out en enb t0 t1 t2 t3 vdd 0 onez_isrc", "vsense out load 0", "vout load 0 0.5",
+              ".control", "set num_threads=1"]
+    for code in CODES:
+        for bit in range(4):
+            lines.append(f"alter vt{bit} dc = {vdd if (code >> bit) & 1 else 0}")
+        lines += [f"dc vout {start} {stop} {step}", f"wrdata isrc_{code}.txt i(vsense)"]
+    lines.append(".endc")
+    return "\n".join(lines) + "\n"
+
+
+def isrc_currents(site):
+    """Output current of onez_isrc against the output level for every code, from a dc sweep with the
+    enables on and a 10 uA reference: {code: [(level, current), ...]}."""
+    folder = os.path.join(site["folder"], "isrc")
+    sim.run(folder, sim.deck(site, "onez model current source", isrc_body(site["vdd"])), 600)
+    start, stop, step = SWEEP
+    expected = int(round((stop - start) / step)) + 1
+    tables = {}
+    for code in CODES:
+        path = os.path.join(folder, f"isrc_{code}.txt")
+        if not os.path.exists(path):
+            raise sim.SimulationError(f"{path} is missing")
+        data = np.loadtxt(path, ndmin=2)
+        if data.shape != (expected, 2):
+            raise sim.SimulationError(f"{path}: {data.shape} values, expected {expected} levels")
+        currents = np.abs(data[:, 1])
+        if np.any(currents < 1e-6):
+            raise sim.SimulationError(f"code {code}: the current source is off somewhere in the sweep")
+        tables[code] = [(float(level), float(current)) for level, current in zip(data[:, 0], currents)]
+    return tables
+
+
+def detector_noise(site):
+    """Input-referred noise of the detector at its threshold in V rms (the noise row's deck)."""
+    folder = os.path.join(site["folder"], "noise")
+    log = sim.run(folder, sim.deck(site, "onez model detector noise", body_without_title("benches/noise.sp")), 600)
+    for line in log.splitlines():
+        if line.startswith("input_noise_uv ="):
+            return float(line.split("=")[1]) * 1e-6
+    raise sim.SimulationError("the noise deck printed no input_noise_uv")
+
+
+def closed_loop(site):
+    """Output errors of both MDACs at mid input at the fit codes (b after a, a after b), and A's
+    errors at MEMORY_TARGET after a far and a near previous output."""
+    jobs = [([("full", 0.5)], code, 0.0, 0.0) for code in FIT_CODES]
+    fit = stagebench.runs(site, "fit", jobs, first_h0=stagebench.DC_H0_NS)
+    memory_jobs = [([("lever", start), ("single", MEMORY_TARGET)], MEMORY_CODE, 0.0, 0.0) for start in MEMORY_STARTS]
+    found = stagebench.runs(site, "memory", memory_jobs)
+
+    samples = {"a": [], "b": []}
+    for (_, code, _, _), rows in fit:
+        for name, mdac in (("a3", "a"), ("b2", "b")):
+            for row in rows[name]:
+                error = row["vout"] - (2 * row["vin"] - measure.REFERENCES[row["decision"]])
+                samples[mdac].append((code, row["vout"], error))
+
+    after = {}
+    for (units, _, _, _), rows in found:
+        start = units[0][1]
+        singles = [row for row in rows["a1"] if int(row["unit"]) == 1]
+        if len(singles) != 1:
+            raise sim.SimulationError(f"memory run after {start} V: {len(singles)} samples")
+        row = singles[0]
+        after[start] = row["vout"] - (2 * MEMORY_TARGET - measure.REFERENCES[row["decision"]])
+    return samples, after
+
+
+def parameters(site):
+    """The model's parameter values and tables at this corner, and a summary for the log."""
+    share_c1, share_c2 = capacitor_shares(site)
+    currents = isrc_currents(site)
+    noise_vx = detector_noise(site)
+    samples, after = closed_loop(site)
+
+    lines = {}
+    for mdac, rows in samples.items():
+        points = [(modelfit.interpolate(currents[code], vout), error) for code, vout, error in rows]
+        lines[mdac] = modelfit.overshoot_line(points)
+    mid = {code: modelfit.interpolate(currents[code], 0.5) for code in CODES}
+    code = modelfit.trim_code(mid, list(lines.values()))
+
+    previous = {start: 2 * start - measure.REFERENCES[levels.decide(start)] for start in MEMORY_STARTS}
+    far, near = MEMORY_STARTS
+    share = modelfit.memory(after[far], after[near], previous[far], previous[near])
+
+    values = {"vrefp": measure.VREFP, "vcm": 0.5, "vrefn": measure.VREFN, "seed": 1}
+    values.update(THRESHOLDS)
+    tables = {}
+    for mdac, (k, offset) in lines.items():
+        values[f"{mdac}.ratio"] = share_c1 / share_c2
+        values[f"{mdac}.offset"] = offset
+        values[f"{mdac}.noise"] = noise_vx / share_c2
+        values[f"{mdac}.memory"] = share if mdac == "a" else 0.0
+        values[f"{mdac}.hi_offset"] = 0.0
+        values[f"{mdac}.lo_offset"] = 0.0
+        tables[f"{mdac}.overshoot"] = [(level, k * current) for level, current in currents[code]]
+    summary = {"trim_code": code, "ratio": share_c1 / share_c2, "beta": share_c2,
+               "noise_out_mv": 1e3 * noise_vx / share_c2, "memory": share,
+               "k_a_mv_per_ua": lines["a"][0] * 1e-3, "k_b_mv_per_ua": lines["b"][0] * 1e-3,
+               "offset_a_mv": 1e3 * lines["a"][1], "offset_b_mv": 1e3 * lines["b"][1]}
+    return values, tables, summary
