@@ -5,16 +5,28 @@ STDCELL_LIB := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.l
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export TMPDIR ?= /tmp
+MODEL := $(addprefix model/,onez_model_params.sv onez_sadc_model.sv onez_mdac_model.sv onez_timing_model.sv onez_adc_model.sv)
 
-.PHONY: all build layout extracted convert test unit signoff signoff-cells crossings tables clean
+.PHONY: all build logic layout extracted convert test unit signoff signoff-cells crossings tables clean
 
 all: convert
 
-build: build/onez_seq.vvp build/onez_seq_syn.sp extracted
+build: build/onez_seq.vvp logic build/onez_seq_syn.sp extracted
 
 build/onez_seq.vvp: rtl/onez_seq.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $<
+
+logic: build/onez_logic_tb.vvp build/onez_reset_tb.vvp
+
+# the parameter package is compiled first
+build/onez_logic_tb.vvp: $(MODEL) rtl/onez_seq.sv benches/logic/onez_logic_tb.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ $^
+
+build/onez_reset_tb.vvp: rtl/onez_seq.sv benches/logic/onez_reset_tb.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ $^
 
 build/liberty/typ.lib: $(STDCELL_LIB)
 	@mkdir -p build/liberty
