@@ -63,10 +63,10 @@ but lengthened the ss_cold transfer past the settle row, so it is not taken. The
 transfer longer and leaves A less time to track `vin`. The settle row holds at ss_cold with 0.3 ns to
 spare.
 
-The cells' own rows, on their extracted netlists, are under Layout. Rows of the behavioural model,
-its agreement with the transistors and the logic's bench, reset test and flow are not built yet, and
-stand in `signoff/pending` with the faults still to be written. The
-crossings run outside CI is described under Block benches and crossings.
+The cells' own rows, on their extracted netlists, are under Layout. The logic's bench and reset test
+are under Benches. The SNDR row of the behavioural model, its agreement with the transistors and the
+logic's flow are not built yet, and stand in `signoff/pending` with the circuit fault that the model
+must catch. The crossings run outside CI is described under Block benches and crossings.
 
 ## Use
 
@@ -77,6 +77,7 @@ line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that 
 | Command | What it does |
 |---|---|
 | `make` | builds the logic views, then converts the 16 levels at tt and prints the codes and the INL |
+| `make logic` | compiles the logic bench and the reset test into `build/` (also part of `make build`) |
 | `make layout` | draws `onez_isrc`, `onez_mdac` and `onez_zcd` into `build/gds/` |
 | `make test` | what CI runs: the unit tests of the measurement code, the layout, `signoff run signoff/onez.toml`, then the configurations of the drawn cells |
 | `make extracted` | extracts the drawn cells and joins their parallel fingers into `build/merged/`, the netlists that `signoff/onez.toml` simulates |
@@ -158,6 +159,81 @@ detector's latch untripped B's current source held `outb` at vdd.
 switches, 1.8 / 2.8 / 4.5 ns after A's summing-node switch has opened (ff_hot / tt / ss_cold), so a
 multiplexer that switches on its fall cannot reach A's sample. The times at each corner are printed
 by `benches/blocks/tgen_timing.sp`, which CI runs as the `timing` bench.
+
+### Behavioural model
+
+`model/` holds a real-number model of the ADC in SystemVerilog for Icarus (`-g2012`). Its top,
+`onez_adc_model`, instantiates `rtl/onez_seq.sv` unchanged.
+
+| Port | Direction | Description |
+|---|---|---|
+| `clk` | input | 10 MHz clock |
+| `rst_n` | input | reset, active low |
+| `vin` | input, `real` | input voltage |
+| `dout[9:0]` | output | conversion result, from `onez_seq` |
+| `valid` | output | from `onez_seq` |
+| `sync` | output | high while MDAC A tracks `vin` |
+
+| Module | Function |
+|---|---|
+| `onez_timing_model` | the events of `onez_tgen` from `clk`, `p0` and `p9`, with its delays at tt |
+| `onez_mdac_model` | one MDAC, A or B by its `NAME` parameter |
+| `onez_sadc_model` | one 1.5-bit sub-ADC |
+| `onez_model_params` | package that reads the parameter file and draws the noise |
+
+Each MDAC fixes its sample when its summing-node switch opens, where `vprev` is the residue that the
+MDAC formed last:
+
+    vin_s = vin + memory * (vprev - vin)
+
+Its sub-ADC decides on `vin_s` at the strobe, each comparator with its own offset:
+
+    hi = vin_s > vthp + hi_offset
+    lo = vin_s > vthn + lo_offset
+
+B takes the tenth decision on `outa` itself, because B does not sample in the early h9. At the end
+of the transfer the MDAC forms its residue, with `vr` = `vrefp`, `vcm` or `vrefn` for a decision of
++1, 0 or -1:
+
+    vout = vin_s * (1 + ratio) - vr * ratio + overshoot(vout) + offset + noise * N(0,1)
+
+`overshoot` is linear interpolation in the MDAC's table and holds its end values beyond the table.
+Because it depends on `vout`, the equation is solved by three fixed-point steps. For a table that
+rises from 1 to 3 mV over 0.25 to 0.75 V, they came within 0.2 nV of the solution. N(0,1) is
+`$dist_normal(seed, 0, 1000000)` scaled by 1e-6, one stream for both MDACs in the order of their
+transfers.
+
+| Event | MDAC A | MDAC B |
+|---|---|---|
+| sample fixed | 0.6 ns after the falling edge (4.8 ns in h1 after an early h9) | 0.6 ns after the rising edge |
+| strobe | 1.1 ns after the falling edge (5.3 ns in h1 after an early h9) | 1.1 ns after the rising edge, except in h0 after an early h9; the tenth decision 0.3 ns after the end of A's h9 transfer |
+| end of transfer | 24 ns after the falling edge (20.7 ns in h9, 28.2 ns in h1 after an early h9) | 24 ns after the rising edge, none in h0 |
+
+A tracks `vin` from 2.3 ns after B's tenth decision until its sampling switches open in h1, and
+`sync` falls with them, 2.8 ns after A's sample is fixed. In reset `p0` is high, so B never transfers and A
+samples `vin` in every low half.
+
+The parameters are read at time 0 from the file named by `+params=FILE`, one name and its value a
+line. A's names begin with `a.` and B's with `b.`. Blank lines and lines that begin with `#` are
+skipped. A missing or unknown name, a scalar given twice, a value that is not one finite number, a
+table whose levels do not rise, or a seed that is not a whole number stops the simulation with
+`$fatal`. `tests/cases/onez_ideal.params` holds the ideal values below.
+
+| Name | Unit | Meaning | Ideal |
+|---|---|---|---|
+| `a.ratio`, `b.ratio` | | C1/C2 | 1 |
+| `a.offset`, `b.offset` | V | offset of the residue | 0 |
+| `a.memory`, `b.memory` | | fraction of `vprev - vin` left in the sample | 0 |
+| `a.noise`, `b.noise` | V rms | noise of the residue | 0 |
+| `a.overshoot`, `b.overshoot` | V, V | one table point a line: output level and overshoot, levels rising, at least one point | 0 at 0.25 and 0.75 V |
+| `a.hi_offset`, `b.hi_offset` | V | offset of the comparator at `vthp` | 0 |
+| `a.lo_offset`, `b.lo_offset` | V | offset of the comparator at `vthn` | 0 |
+| `vthp`, `vthn` | V | sub-ADC thresholds | 0.5625, 0.4375 |
+| `vrefp`, `vcm`, `vrefn` | V | references | 0.75, 0.50, 0.25 |
+| `seed` | | seed of the noise draws, a whole number | 1 |
+
+No parameter is taken from block simulations yet, so the model has no corner, and its SNDR and
+agreement benches are not built.
 
 ## Layout
 
@@ -295,6 +371,8 @@ passes DRC and LVS and fails the on-resistance row at ss_cold (114 ohm).
 | `convert` | command (`benches/convert.py`) | convert, convert_typical, convert_ends | trim from the stage offsets at codes 0 and 15, interpolated, then 16 levels from 0.26 to 0.74 V as four processes of four back-to-back conversions, each level after one whose ideal h9 state lies far from it (printed), with `onez_seq` in Icarus through `d_cosim`; a register clocked by the fall of `sync` moves `vin` to the next level through the 5 kohm source with a 2 ns edge | 91 min at ss_cold (all three cells extracted, c44db9e) |
 | `timing` | deck (`benches/blocks/tgen_timing.sp`) | sync_after_sample | the timing generator alone, with one early h9 that trips and one that times out | 85 s |
 | `zcd_loop` | deck | zcd_stability | loop gain of the detector's threshold inverter around its feedback resistor (voltage and current injection) | 2 s |
+| `logic` | command (`benches/logic/onez_logic_tb.sv`, no corners) | logic_bench | `onez_adc_model` with the ideal parameter file, every code against a reference conversion, and the timing of `valid` and `sync` (see below) | 0.09 s |
+| `reset` | command (`benches/logic/onez_reset_tb.sv`, no corners) | logic_reset | `onez_seq` alone, reset with unknown inputs, then three conversions | below 0.01 s |
 | `power` | deck | power | the first conversion after reset, with `onez_seq` synthesized by Yosys onto kit cells (`build/onez_seq_syn.sp`) | 13.9 min |
 
 CPU times are whole-process figures of `signoff sim BENCH --corner tt` (offset_mc with
@@ -360,6 +438,50 @@ common-centroid plan, in the layout script and the schematic alike, so that LVS 
 is 0.375 pF. It is built with `make extracted` and aimed at the `mdac_ratio` row, which read 33.2% with
 it at tt on a patched copy against -0.009% without it (extracted MDAC).
 
+### Logic bench and reset test
+
+The logic bench compares every code of the model with a cyclic conversion computed in the
+testbench, in which ideal stages with the same thresholds give the decisions and their weights are
+summed directly. The reference must itself lie within 1 LSB of 2048 (vin - 0.25), clamped to 0 and
+1023. The testbench moves `vin` to the next level at the fall of `sync`, as the channel multiplexer
+does, and converts these inputs:
+
+- 0.25 and 0.75 V, 1 mV beyond each, 1 LSB inside each, 0 and 1 V, which reach both ends of the code
+  and of the accumulator;
+- `vthp`, `vthn` and `vcm` exactly;
+- for every stage from 1 to 10, inputs whose residue there lies 1 mV above and 1 mV below each
+  threshold, found by inverting the ideal stages;
+- 24 fixed-seed levels over the range.
+
+Then `rst_n` is asserted 17 ns into h5, while A works, and released with `clk` high, and later
+17 ns into h4, while B works, and released with `clk` low. Four levels are converted after each.
+
+| Check | Rule |
+|---|---|
+| code | equal to the reference, exactly once for each conversion |
+| decisions | every stage decided within 2 mV on both sides of both thresholds, in conversions whose codes matched |
+| ends | codes 0 and 1023 both converted |
+| `valid` | rises at the falling edge that starts h1 of the next conversion, lasts one clock period, never in reset |
+| `dout` | changes only at that edge, and is cleared by reset |
+| `sync` | falls 1 to 10 ns after the falling edge that starts h1, once a conversion, with A's sample equal to `vin`; rises in h9 |
+
+A code or an edge that never comes counts as a failure, as does a failed check.
+
+The reset test drives `onez_seq` alone. `rst_n` is asserted at 20 ns with every input unknown, and
+for 600 ns the clock and the comparator outputs are driven with x and z. The clock and fixed-seed
+decisions then become known, `rst_n` is released 230 ns later between edges, and the test runs for
+another 1.6 us. Every output bit (`p0`, `p9`, `valid`, `dout`) that is x or z at any time from 1 ps
+after the assertion counts once. The test stops with `$fatal` unless a conversion ends after the
+release.
+
+At b7a6c28, `signoff sim signoff/onez.toml logic` printed `failures = 0` over 1345 checks, and
+`signoff sim signoff/onez.toml reset` printed `unknown_outputs = 0` with three codes after the
+release. Their CPU times in the Benches table are from `/usr/bin/time` on `vvp` alone. The planted
+fault `tests/cases/logic_b_weight.patch` gives B's decisions 2 to 8 half their weight in the
+accumulator. Applied to a copy and built with `make -B logic`, it gave 100 failures over 1354
+checks. The `faults` check of `signoff run` has not been run on it, because its clean run simulates
+every bench of the configuration.
+
 ## Block benches and crossings
 
 The block benches in `benches/blocks/` are decks for `signoff sim` on configurations of their own,
@@ -389,9 +511,10 @@ The current source therefore misses its droop budget at low supply and 85 C, and
 | Folder | Contents |
 |---|---|
 | `spice/` | one subcircuit a file |
+| `model/` | the real-number model of the ADC |
 | `rtl/`, `synth/` | the logic and its Yosys script |
 | `design/` | device tables, their generator and the sizing scripts |
-| `benches/` | sign-off benches, `benches/blocks/` block benches, `benches/cells/` benches of the drawn cells |
+| `benches/` | sign-off benches, `benches/blocks/` block benches, `benches/cells/` benches of the drawn cells, `benches/logic/` the Icarus testbenches |
 | `onez/` | measurement and deck code of the command benches |
 | `scripts/` | netlist conversion of the synthesized logic, finger merge of the extracted cells |
 | `signoff/` | the configuration, the copied locked limits and the pending list |
