@@ -113,8 +113,7 @@ module onez_logic_tb;
   bit have_sample[MAXIMUM], have_code[MAXIMUM], have_rise[MAXIMUM];
   real last_valid;
 
-  // sync falls once a conversion, just after the falling edge that starts h1; like the channel
-  // multiplexer, the bench moves vin to the next level there
+  // the bench moves vin to the next level at the fall of sync, as the channel multiplexer does
   int fall, rise, code, expected;
 
   always @(negedge sync) if (running) begin

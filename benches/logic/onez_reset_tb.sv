@@ -26,7 +26,7 @@ module onez_reset_tb;
 
   always @(posedge valid) if (watching && rst_n === 1'b1) codes++;
 
-  // a decision as the two comparators give it: hi implies lo
+  // random decisions, each as a thermometer pair in which hi implies lo
   task automatic decide();
     int decision = $dist_uniform(seed, -1, 1);
     hia = decision > 0;
