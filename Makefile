@@ -7,11 +7,11 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export TMPDIR ?= /tmp
 MODEL := $(addprefix model/,onez_model_params.sv onez_sadc_model.sv onez_mdac_model.sv onez_timing_model.sv onez_adc_model.sv)
 
-.PHONY: all build logic layout extracted convert test unit signoff signoff-cells crossings tables clean
+.PHONY: all build logic model layout extracted convert test unit signoff signoff-cells crossings tables clean
 
 all: convert
 
-build: build/onez_seq.vvp logic build/onez_seq_syn.sp extracted
+build: build/onez_seq.vvp logic model build/onez_seq_syn.sp extracted
 
 build/onez_seq.vvp: rtl/onez_seq.sv
 	@mkdir -p build
@@ -25,6 +25,16 @@ build/onez_logic_tb.vvp: $(MODEL) rtl/onez_seq.sv benches/logic/onez_logic_tb.sv
 	iverilog -g2012 -o $@ $^
 
 build/onez_reset_tb.vvp: rtl/onez_seq.sv benches/logic/onez_reset_tb.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ $^
+
+model: build/onez_model_tone.vvp build/onez_model_residue.vvp
+
+build/onez_model_tone.vvp: $(MODEL) rtl/onez_seq.sv benches/model_tone.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ $^
+
+build/onez_model_residue.vvp: model/onez_model_params.sv model/onez_mdac_model.sv benches/model_residue.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $^
 

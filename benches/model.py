@@ -14,18 +14,15 @@ SAMPLES = 16384
 CYCLES = 41
 # 0.245 V of a 0.25 V full scale: -0.18 dBFS, so that noise cannot clip the peaks
 AMPLITUDE = 0.245
-SOURCES = ["model/onez_model.sv", "rtl/onez_seq.sv", "benches/model_tone.sv"]
+BINARY = os.path.join(sim.ROOT, "build", "onez_model_tone.vvp")
 
 
 def tone(folder, params):
     """Codes of the model for the tone, from Icarus."""
-    binary = os.path.join(folder, "tone.vvp")
+    if not os.path.exists(BINARY):
+        raise sim.SimulationError(f"{BINARY} is missing; run make first")
     codes = os.path.join(folder, "codes.txt")
-    compile_run = subprocess.run(["iverilog", "-g2012", "-o", binary] + [os.path.join(sim.ROOT, path) for path in SOURCES],
-                                 capture_output=True, text=True)
-    if compile_run.returncode != 0:
-        raise sim.SimulationError("iverilog failed: " + compile_run.stderr.strip()[:500])
-    run = subprocess.run(["vvp", "-n", binary, f"+params={params}", f"+codes={codes}", f"+samples={SAMPLES}",
+    run = subprocess.run(["vvp", "-n", BINARY, f"+params={params}", f"+codes={codes}", f"+samples={SAMPLES}",
                           f"+cycles={CYCLES}", f"+amplitude={AMPLITUDE}"], capture_output=True, text=True,
                          cwd=folder, timeout=1800)
     with open(os.path.join(folder, "tone.log"), "w") as handle:

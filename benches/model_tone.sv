@@ -24,8 +24,8 @@ module model_tone;
 
   always #50 clk = ~clk;
 
-  // the tone, refreshed every nanosecond
-  always #1 vin = 0.5 + amplitude * $sin(2.0 * PI * cycles * $realtime / (samples * CONVERSION_NS));
+  // the tone, refreshed every 5 ns: the samples fall 500 ns apart, so the refresh only shifts them all alike
+  always #5 vin = 0.5 + amplitude * $sin(2.0 * PI * cycles * $realtime / (samples * CONVERSION_NS));
 
   initial begin
     if (!$value$plusargs("samples=%d", samples)) $fatal(1, "no +samples");

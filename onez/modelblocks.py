@@ -108,8 +108,9 @@ def closed_loop(site):
     return samples, after
 
 
-def parameters(site):
-    """The model's parameter values and tables at this corner, and a summary for the log."""
+def parameters(site, code=None):
+    """The model's parameter values and tables at this corner, at its own trim code unless a code is
+    given, and a summary for the log."""
     share_c1, share_c2 = capacitor_shares(site)
     currents = isrc_currents(site)
     noise_vx = detector_noise(site)
@@ -120,7 +121,10 @@ def parameters(site):
         points = [(modelfit.interpolate(currents[code], vout), error) for code, vout, error in rows]
         lines[mdac] = modelfit.overshoot_line(points)
     mid = {code: modelfit.interpolate(currents[code], 0.5) for code in CODES}
-    code = modelfit.trim_code(mid, list(lines.values()))
+    if code is None:
+        code = modelfit.trim_code(mid, list(lines.values()))
+    elif code not in CODES:
+        raise ValueError(f"code {code} outside 0 to 15")
 
     previous = {start: 2 * start - measure.REFERENCES[levels.decide(start)] for start in MEMORY_STARTS}
     far, near = MEMORY_STARTS
