@@ -6,7 +6,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export TMPDIR ?= /tmp
 
-.PHONY: all build layout extracted convert test unit signoff signoff-cells crossings tables clean
+.PHONY: all build layout extracted convert flow test unit signoff signoff-cells crossings tables clean
 
 all: convert
 
@@ -40,6 +40,9 @@ extracted: layout
 convert: build
 	signoff sim signoff/onez.toml convert --corner tt
 	@grep -h "^level" build/signoff/onez.sim.convert/spec/convert/tt/command.log
+
+flow:
+	$(PYTHON) flow/flow.py
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -t .
