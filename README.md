@@ -63,10 +63,10 @@ but lengthened the ss_cold transfer past the settle row, so it is not taken. The
 transfer longer and leaves A less time to track `vin`. The settle row holds at ss_cold with 0.3 ns to
 spare.
 
-The cells' own rows, on their extracted netlists, are under Layout. Rows of the behavioural model,
-its agreement with the transistors and the logic's bench, reset test and flow are not built yet, and
-stand in `signoff/pending` with the faults still to be written. The
-crossings run outside CI is described under Block benches and crossings.
+The cells' own rows, on their extracted netlists, are under Layout, and the logic's routing and
+slack rows under Logic flow. Rows of the behavioural model, its agreement with the transistors and
+the logic's bench and reset test are not built yet, and stand in `signoff/pending` with the faults
+still to be written. The crossings run outside CI is described under Block benches and crossings.
 
 ## Use
 
@@ -81,10 +81,12 @@ line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that 
 | `make test` | what CI runs: the unit tests of the measurement code, the layout, `signoff run signoff/onez.toml`, then the configurations of the drawn cells |
 | `make extracted` | extracts the drawn cells and joins their parallel fingers into `build/merged/`, the netlists that `signoff/onez.toml` simulates |
 | `make crossings` | the crossing corners outside CI, on `crossings/crossings.toml` (see below) |
+| `make flow` | runs `onez_seq` through the OpenROAD flow into `build/flow/` and prints its routing violations and slacks |
 
-The machine must have ngspice 45 with `d_cosim` for Icarus, Icarus Verilog, Yosys, `signoff` and the
-IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` checks them and stops with a message naming what is
-missing.
+The machine must have ngspice 45 with `d_cosim` for Icarus, Icarus Verilog, Yosys, `signoff`, the
+IHP SG13G2 kit under `$PDK_ROOT`, OpenROAD, KLayout and the OpenROAD flow scripts (ORFS) with the
+`ihp-sg13g2` platform under `$FLOW_HOME`. `.ci/run` checks them and stops with a message naming what
+is missing.
 
 ## Design
 
@@ -296,6 +298,7 @@ passes DRC and LVS and fails the on-resistance row at ss_cold (114 ohm).
 | `timing` | deck (`benches/blocks/tgen_timing.sp`) | sync_after_sample | the timing generator alone, with one early h9 that trips and one that times out | 85 s |
 | `zcd_loop` | deck | zcd_stability | loop gain of the detector's threshold inverter around its feedback resistor (voltage and current injection) | 2 s |
 | `power` | deck | power | the first conversion after reset, with `onez_seq` synthesized by Yosys onto kit cells (`build/onez_seq_syn.sp`) | 13.9 min |
+| `flow` | command (`flow/flow.py`), no corners | logic_routed, logic_slack_slow, logic_slack_fast | `onez_seq` from RTL to GDS in the OpenROAD flow, KLayout DRC and OpenSTA at the slow and fast Liberty corners (see Logic flow) | 111 s |
 
 CPU times are whole-process figures of `signoff sim BENCH --corner tt` (offset_mc with
 `--samples 20`), one `farm-bench` run each at e6f3a75: stage 13.8 min (with one other ngspice
@@ -360,6 +363,58 @@ common-centroid plan, in the layout script and the schematic alike, so that LVS 
 is 0.375 pF. It is built with `make extracted` and aimed at the `mdac_ratio` row, which read 33.2% with
 it at tt on a patched copy against -0.009% without it (extracted MDAC).
 
+### Logic flow
+
+`flow/flow.py` takes `onez_seq` through the stock OpenROAD flow scripts (`make finish` in
+`$FLOW_HOME`, platform `ihp-sg13g2`) from `rtl/onez_seq.sv` to a GDS in `build/flow/`, which it
+empties first. `flow/config.mk` holds the flow's settings and `flow/onez_seq.sdc` the constraints.
+Yosys reads the SystemVerilog through `read_slang`. The core is square at 40% utilization (6668 um2
+inside a die of 119.6 um by 119.6 um, which leaves room for the platform's power ring), and global
+placement aims at a density of 0.6. After hold repair the block has 252 cells (29 flip-flops, 44
+repair buffers, 12 clock buffers and 17 clock inverters among them) and fills 53% of the core. The
+pins lie on the upper and lower edges only. With pins on all four edges, `clk` on Metal3 met the
+`VDD` rail vias of the ring at the left edge, and the router needed 3 minutes to clear that one
+spacing violation. Routing uses Metal2 to Metal5 on tracks of 0.48 um in x and 0.42 um in y, which
+follow the cell grid, with a global routing adjustment of 0.3. The fill contains no decap cells. The
+clock tree has clusters of at most 8 sinks (the Liberty fanout limit) and buffers every 100 um.
+
+The clock is 10 MHz (100 ns) with a 50% duty cycle. A's decisions (`hia`, `loa`) arrive within 10 ns of the falling
+edge and are taken at the rising edge, and B's (`hib`, `lob`) arrive within 10 ns of the rising edge
+and are taken at the falling edge, each at least 1 ns after its edge. `rst_n` arrives within 1 to
+10 ns of the rising edge, and the outputs must be valid 10 ns before the capturing edge. Inputs are
+driven by `sg13g2_buf_4`, and each output drives 10 fF. The clock uncertainty is 0.2 ns for setup
+and 0.05 ns for hold. `set_timing_derate -early 0.95` and `-late 1.05` apply to every cell and net.
+The flow repairs timing at both corners at once (`CORNERS = slow fast`) with a hold margin of
+0.2 ns.
+
+| Corner | Liberty | Parasitics |
+|---|---|---|
+| slow | `sg13g2_stdcell_slow_1p08V_125C.lib` | the flow's OpenRCX extraction (`6_final.spef`) |
+| fast | `sg13g2_stdcell_fast_1p32V_m40C.lib` | the same extraction |
+
+The platform has one set of extraction rules, so both corners see the same nominal wiring. After
+the flow, KLayout runs the kit's minimal deck (`sg13g2_minimal.lydrc`, one thread) on `6_final.gds`
+with its density rules off, because global density and fill are judged on the whole chip. With them
+on, the 15 density rules flag the bare block. `flow.route_violations` adds the detailed router's final
+count (`5_route_drc.rpt`) to KLayout's. OpenROAD then reads `6_final.odb` and the SPEF into both
+corners with propagated clocks, and each slack figure is the worst over setup and hold, with recovery
+and removal of the reset counted among them. The script also prints the setup and hold slacks apart.
+It stops with an error, printing no figure, when a tool, the flow scripts, a result or a count in a
+report is missing, or when the router's log and report disagree.
+
+| Figure | Limit | Value |
+|---|---|---|
+| `flow.route_violations` (logic_routed) | 0 | 0 (router 0, KLayout 0) |
+| `flow.slack_slow_ns` (logic_slack_slow) | at least 0 ns | 0.599 (hold; setup 38.20) |
+| `flow.slack_fast_ns` (logic_slack_fast) | at least 0 ns | 0.215 (hold; setup 39.18) |
+
+The figures are from `python3 flow/flow.py` at 9485c97, and `signoff sim signoff/onez.toml flow`
+printed the same. Hold binds at both corners, and the fast corner's 0.215 ns lies just above the flow's hold margin
+of 0.2 ns. The
+worst setup path runs from `hia` into `acc`. The script took 111 CPU s (97.5 s user and 13.5 s
+system, `/usr/bin/time`, load about 28 on 8 cores) and 117 s of wall time. Of that, detailed
+routing took 35 s and global routing 15 s, each with 12 to 14 s of pin access.
+
 ## Block benches and crossings
 
 The block benches in `benches/blocks/` are decks for `signoff sim` on configurations of their own,
@@ -390,6 +445,7 @@ The current source therefore misses its droop budget at low supply and 85 C, and
 |---|---|
 | `spice/` | one subcircuit a file |
 | `rtl/`, `synth/` | the logic and its Yosys script |
+| `flow/` | the OpenROAD flow's configuration, constraints and script for the logic |
 | `design/` | device tables, their generator and the sizing scripts |
 | `benches/` | sign-off benches, `benches/blocks/` block benches, `benches/cells/` benches of the drawn cells |
 | `onez/` | measurement and deck code of the command benches |
