@@ -7,7 +7,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export TMPDIR ?= /tmp
 MODEL := $(addprefix model/,onez_model_params.sv onez_sadc_model.sv onez_mdac_model.sv onez_timing_model.sv onez_adc_model.sv)
 
-.PHONY: all build logic model layout extracted convert test unit signoff signoff-cells crossings tables clean
+.PHONY: all build logic model layout extracted convert flow test unit signoff signoff-cells crossings tables clean
 
 all: convert
 
@@ -62,6 +62,9 @@ extracted: layout
 convert: build
 	signoff sim signoff/onez.toml convert --corner tt
 	@grep -h "^level" build/signoff/onez.sim.convert/spec/convert/tt/command.log
+
+flow:
+	$(PYTHON) flow/flow.py
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -t .
