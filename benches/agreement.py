@@ -23,9 +23,9 @@ def transistor_runs(site):
 
 def transfers(units, found):
     """Transfers of one run in their order, as (name, mdac, vin, decision, vout): a's transfer of its
-    dc sample leads, so that the model's a starts from the same output. A's samples of vin take the
-    source's level, because the model's memory stands for all that its previous output does to the
-    sample, through vin's 5 kohm too."""
+    dc sample leads, so that the model's a starts from the same output. Each transfer takes the input
+    that the transistors sampled: in these units A tracks vin in h0 alone, not from an early h9, and
+    vin is still settling from A's previous state there."""
     first = units[0][1]
     order = [("dc", "a", first, levels.decide(first), None)]
     rows = {name: {int(row["unit"]): row for row in found[name]} for name in ("a1", "b2", "a3")}
@@ -34,8 +34,7 @@ def transfers(units, found):
             if index not in rows[name]:
                 raise sim.SimulationError(f"no {name} sample in unit {index}")
             row = rows[name][index]
-            vin = units[index][1] if name == "a1" else row["vin"]
-            order.append((name, name[0], vin, row["decision"], row["vout"]))
+            order.append((name, name[0], row["vin"], row["decision"], row["vout"]))
     return order
 
 
@@ -56,6 +55,9 @@ def model_residues(folder, params, order):
     found = sim.values(log, "residue")
     if len(found) != len(order):
         raise sim.SimulationError(f"{len(found)} model residues for {len(order)} transfers")
+    for row, (_, mdac, _, _, _) in zip(found, order):
+        if row.get("stage") != "ab".index(mdac):
+            raise sim.SimulationError("the model's residues came out of order")
     return [row["vout"] for row in found]
 
 

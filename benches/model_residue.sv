@@ -33,12 +33,12 @@ module model_residue;
         vin_a = vin;
         #1 rst_a = 1'b1; #1 rst_a = 1'b0;
         #1 xf_a = 1'b1; #1 xf_a = 1'b0;
-        #1 $display("residue mdac=a vout=%.9f", vout_a);
+        #1 $display("residue stage=0 vout=%.9f", vout_a);
       end else if (mdac == "b") begin
         vin_b = vin;
         #1 rst_b = 1'b1; #1 rst_b = 1'b0;
         #1 xf_b = 1'b1; #1 xf_b = 1'b0;
-        #1 $display("residue mdac=b vout=%.9f", vout_b);
+        #1 $display("residue stage=1 vout=%.9f", vout_b);
       end else $fatal(1, "unknown mdac %s", mdac);
     end
     $finish;

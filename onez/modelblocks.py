@@ -7,12 +7,15 @@ import numpy as np
 from onez import levels, measure, modelfit, sim, stagebench
 
 CODES = list(range(16))
-FIT_CODES = (0, 15)
+FIT_CODES = (0, 8, 15)
 MEMORY_CODE = 8
 MEMORY_TARGET = 0.74
 MEMORY_STARTS = (0.26, 0.74)
 SWEEP = (0.2, 0.8, 0.025)
 THRESHOLDS = {"vthp": 0.5625, "vthn": 0.4375}
+# C1 + C2 as drawn, for the kT/C of each sample
+SAMPLING_F = 1.0e-12
+BOLTZMANN = 1.380649e-23
 
 
 def body_without_title(path):
@@ -116,13 +119,13 @@ def parameters(site, code=None):
     noise_vx = detector_noise(site)
     samples, after = closed_loop(site)
 
-    lines = {}
+    fits = {}
     for mdac, rows in samples.items():
         points = [(modelfit.interpolate(currents[code], vout), error) for code, vout, error in rows]
-        lines[mdac] = modelfit.overshoot_line(points)
+        fits[mdac] = modelfit.overshoot_fit(points)
     mid = {code: modelfit.interpolate(currents[code], 0.5) for code in CODES}
     if code is None:
-        code = modelfit.trim_code(mid, list(lines.values()))
+        code = modelfit.trim_code(mid, list(fits.values()))
     elif code not in CODES:
         raise ValueError(f"code {code} outside 0 to 15")
 
@@ -130,19 +133,29 @@ def parameters(site, code=None):
     far, near = MEMORY_STARTS
     share = modelfit.memory(after[far], after[near], previous[far], previous[near])
 
+    temperature = os.environ.get("SIGNOFF_TEMP")
+    if temperature is None:
+        raise sim.SimulationError("SIGNOFF_TEMP is unset")
+    sampling = (1 + share_c1 / share_c2) * (BOLTZMANN * (float(temperature) + 273.15) / SAMPLING_F) ** 0.5
+    output_noise = ((noise_vx / share_c2) ** 2 + sampling ** 2) ** 0.5
+
     values = {"vrefp": measure.VREFP, "vcm": 0.5, "vrefn": measure.VREFN, "seed": 1}
     values.update(THRESHOLDS)
     tables = {}
-    for mdac, (k, offset) in lines.items():
+    for mdac, fit in fits.items():
+        offset = fit[-1]
         values[f"{mdac}.ratio"] = share_c1 / share_c2
         values[f"{mdac}.offset"] = offset
-        values[f"{mdac}.noise"] = noise_vx / share_c2
+        values[f"{mdac}.noise"] = output_noise
         values[f"{mdac}.memory"] = share if mdac == "a" else 0.0
         values[f"{mdac}.hi_offset"] = 0.0
         values[f"{mdac}.lo_offset"] = 0.0
-        tables[f"{mdac}.overshoot"] = [(level, k * current) for level, current in currents[code]]
+        tables[f"{mdac}.overshoot"] = [(level, modelfit.evaluate(fit, current) - offset)
+                                       for level, current in currents[code]]
     summary = {"trim_code": code, "ratio": share_c1 / share_c2, "beta": share_c2,
-               "noise_out_mv": 1e3 * noise_vx / share_c2, "memory": share,
-               "k_a_mv_per_ua": lines["a"][0] * 1e-3, "k_b_mv_per_ua": lines["b"][0] * 1e-3,
-               "offset_a_mv": 1e3 * lines["a"][1], "offset_b_mv": 1e3 * lines["b"][1]}
+               "noise_detector_mv": 1e3 * noise_vx / share_c2, "noise_sampling_mv": 1e3 * sampling,
+               "noise_out_mv": 1e3 * output_noise, "memory": share,
+               "offset_a_mv": 1e3 * fits["a"][-1], "offset_b_mv": 1e3 * fits["b"][-1],
+               "overshoot_a_mv": 1e3 * (modelfit.evaluate(fits["a"], mid[code]) - fits["a"][-1]),
+               "overshoot_b_mv": 1e3 * (modelfit.evaluate(fits["b"], mid[code]) - fits["b"][-1])}
     return values, tables, summary

@@ -11,19 +11,29 @@ def check_numbers(*values):
             raise ValueError(f"not a number: {value!r}")
 
 
-def overshoot_line(samples):
-    """Least-squares line through (current in A, output error in V) samples taken at two or more
-    codes: the error is offset + k * current, k being the effective delay over the output load."""
+def overshoot_fit(samples):
+    """Polynomial in the current (A) through (current, output error in V) samples at two or three
+    codes, of degree one less than the number of currents, at most 2: highest power first. Its
+    constant term is the fixed offset, and the rest the overshoot, near k * current with k the
+    effective delay over the output load."""
     if len(samples) < 2:
-        raise ValueError("a line needs samples at two codes at least")
+        raise ValueError("a fit needs samples at two codes at least")
     for current, error in samples:
         check_numbers(current, error)
     currents = np.array([current for current, _ in samples])
     errors = np.array([error for _, error in samples])
-    if np.ptp(currents) <= 0:
+    distinct = len(set(currents.tolist()))
+    if distinct < 2:
         raise ValueError("the samples share one current")
-    k, offset = np.polyfit(currents, errors, 1)
-    return float(k), float(offset)
+    # fitted in uA, to keep the powers in range
+    coefficients = np.polyfit(currents * 1e6, errors, min(2, distinct - 1))
+    scale = 1e6 ** np.arange(len(coefficients) - 1, -1, -1)
+    return tuple(float(value) for value in coefficients * scale)
+
+
+def evaluate(coefficients, current):
+    check_numbers(current)
+    return float(np.polyval(coefficients, current))
 
 
 def interpolate(table, x):
@@ -37,16 +47,16 @@ def interpolate(table, x):
     return float(np.interp(x, xs, [point[1] for point in table]))
 
 
-def trim_code(currents_mid, lines):
+def trim_code(currents_mid, fits):
     """Code whose mean output error at mid range over the MDACs lies nearest zero, from each code's
-    current at 0.5 V and each MDAC's (k, offset) line; a tie goes to the lower current."""
+    current at 0.5 V and each MDAC's fit; a tie goes to the lower current."""
     if sorted(currents_mid) != list(range(16)):
         raise ValueError("currents for codes 0 to 15 are needed")
-    if not lines:
-        raise ValueError("no mdac lines")
+    if not fits:
+        raise ValueError("no mdac fits")
 
     def error(code):
-        return sum(offset + k * currents_mid[code] for k, offset in lines) / len(lines)
+        return sum(evaluate(fit, currents_mid[code]) for fit in fits) / len(fits)
 
     return min(range(16), key=lambda code: (abs(error(code)), code))
 

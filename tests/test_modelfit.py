@@ -8,24 +8,34 @@ import numpy as np
 from onez import modelfit
 
 
-class OvershootLine(unittest.TestCase):
+class OvershootFit(unittest.TestCase):
     def test_known_line(self):
-        k, offset = modelfit.overshoot_line([(40e-6, 0.001 + 40e-6 * 500), (150e-6, 0.001 + 150e-6 * 500)])
-        self.assertAlmostEqual(k, 500, places=6)
-        self.assertAlmostEqual(offset, 0.001, places=9)
+        fit = modelfit.overshoot_fit([(40e-6, 0.001 + 40e-6 * 500), (150e-6, 0.001 + 150e-6 * 500)])
+        self.assertEqual(len(fit), 2)
+        self.assertAlmostEqual(fit[0], 500, places=6)
+        self.assertAlmostEqual(fit[1], 0.001, places=9)
+
+    def test_known_parabola(self):
+        def error(current):
+            return -0.05 + 600 * current - 1e6 * current ** 2
+        fit = modelfit.overshoot_fit([(current, error(current)) for current in (33e-6, 97e-6, 153e-6)])
+        self.assertAlmostEqual(fit[0], -1e6, delta=1)
+        self.assertAlmostEqual(fit[1], 600, places=4)
+        self.assertAlmostEqual(fit[2], -0.05, places=9)
+        self.assertAlmostEqual(modelfit.evaluate(fit, 80e-6), error(80e-6), places=9)
 
     def test_order_does_not_matter(self):
         points = [(40e-6, -0.004), (150e-6, 0.006)]
-        for forward, backward in zip(modelfit.overshoot_line(points), modelfit.overshoot_line(points[::-1])):
+        for forward, backward in zip(modelfit.overshoot_fit(points), modelfit.overshoot_fit(points[::-1])):
             self.assertAlmostEqual(forward, backward, places=9)
-        k, offset = modelfit.overshoot_line(points)
+        k, offset = modelfit.overshoot_fit(points)
         self.assertAlmostEqual(k, 0.01 / 110e-6, places=6)
         self.assertAlmostEqual(offset, -0.004 - 40e-6 * 0.01 / 110e-6, places=9)
 
     def test_bad_samples_fail(self):
         for points in ([], [(1e-5, 0.0)], [(1e-5, 0.0), (1e-5, 0.001)], [(1e-5, float("nan")), (2e-5, 0.0)]):
             with self.assertRaises(ValueError):
-                modelfit.overshoot_line(points)
+                modelfit.overshoot_fit(points)
 
 
 class Interpolate(unittest.TestCase):

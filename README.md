@@ -54,14 +54,14 @@ column.
 Between the two CI runs the detector was drawn, the trim law became 33.3 + 8 uA a code, the core's
 transients moved from gear to trapezoidal integration, and the timing generator gained the longer
 tracking of `vin` after the early h9, the short h9 preset and the guard on B's window (see Timing).
-The convert row is now met at every corner. The residue misses at ss_cold and ff_hot: above the
-PMOS threshold the current source's steering switch is in triode and its source follows the output,
-which slows the ramp at the top of the range at ss_cold and adds turn-off charge there at ff_hot
+The convert row is now met at every corner. The residue misses at ss_cold and ff_hot: above the PMOS
+threshold the current source's steering switch is in triode and its source follows the output, which
+slows the ramp at the top of the range at ss_cold and adds turn-off charge there at ff_hot
 (doc/failures.rst). A current source whose steering switches are its cascodes
-(`spice/onez_isrc_cascode_switch.sp`, not included by the core) flattened both ends on its schematic,
-but lengthened the ss_cold transfer past the settle row, so it is not taken. The history row misses at ss_cold, where the lower current of trim code 3 makes the h9
-transfer longer and leaves A less time to track `vin`. The settle row holds at ss_cold with 0.3 ns to
-spare.
+(`spice/onez_isrc_cascode_switch.sp`, not included by the core) flattened both ends on its
+schematic, but lengthened the ss_cold transfer past the settle row, so it is not taken. The history
+row misses at ss_cold, where the lower current of trim code 3 makes the h9 transfer longer and
+leaves A less time to track `vin`. The settle row holds at ss_cold with 0.3 ns to spare.
 
 The cells' own rows, on their extracted netlists, are under Layout, the logic's bench and reset test
 under Benches, and its routing and slack rows under Logic flow. The SNDR row of the behavioural
