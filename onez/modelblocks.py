@@ -8,8 +8,6 @@ from onez import levels, measure, modelfit, sim, stagebench
 
 CODES = list(range(16))
 FIT_CODES = (0, 8, 15)
-# mid range, then the top of the output range, where the ramp slows
-FIT_LEVELS = (0.5, 0.74)
 MEMORY_CODE = 8
 MEMORY_TARGET = 0.74
 MEMORY_STARTS = (0.26, 0.74)
@@ -88,9 +86,9 @@ def detector_noise(site):
 
 
 def closed_loop(site):
-    """Output errors of both MDACs at the fit levels and codes (b after a, a after b), and A's
+    """Output errors of both MDACs at mid input at the fit codes (b after a, a after b), and A's
     errors at MEMORY_TARGET after a far and a near previous output."""
-    jobs = [([("full", level) for level in FIT_LEVELS], code, 0.0, 0.0) for code in FIT_CODES]
+    jobs = [([("full", 0.5)], code, 0.0, 0.0) for code in FIT_CODES]
     fit = stagebench.runs(site, "fit", jobs, first_h0=stagebench.DC_H0_NS)
     memory_jobs = [([("lever", start), ("single", MEMORY_TARGET)], MEMORY_CODE, 0.0, 0.0) for start in MEMORY_STARTS]
     found = stagebench.runs(site, "memory", memory_jobs)
@@ -123,7 +121,7 @@ def parameters(site, code=None):
 
     fits = {}
     for mdac, rows in samples.items():
-        points = [(modelfit.interpolate(currents[code], vout), vout, error) for code, vout, error in rows]
+        points = [(modelfit.interpolate(currents[code], vout), error) for code, vout, error in rows]
         fits[mdac] = modelfit.overshoot_fit(points)
     mid = {code: modelfit.interpolate(currents[code], 0.5) for code in CODES}
     if code is None:
@@ -145,20 +143,19 @@ def parameters(site, code=None):
     values.update(THRESHOLDS)
     tables = {}
     for mdac, fit in fits.items():
-        offset = fit[0][-1]
+        offset = fit[-1]
         values[f"{mdac}.ratio"] = share_c1 / share_c2
         values[f"{mdac}.offset"] = offset
         values[f"{mdac}.noise"] = output_noise
         values[f"{mdac}.memory"] = share if mdac == "a" else 0.0
         values[f"{mdac}.hi_offset"] = 0.0
         values[f"{mdac}.lo_offset"] = 0.0
-        tables[f"{mdac}.overshoot"] = [(level, modelfit.evaluate(fit, current, level) - offset)
+        tables[f"{mdac}.overshoot"] = [(level, modelfit.evaluate(fit, current) - offset)
                                        for level, current in currents[code]]
     summary = {"trim_code": code, "ratio": share_c1 / share_c2, "beta": share_c2,
                "noise_detector_mv": 1e3 * noise_vx / share_c2, "noise_sampling_mv": 1e3 * sampling,
                "noise_out_mv": 1e3 * output_noise, "memory": share,
-               "offset_a_mv": 1e3 * fits["a"][0][-1], "offset_b_mv": 1e3 * fits["b"][0][-1],
-               "overshoot_a_mv": 1e3 * (modelfit.evaluate(fits["a"], mid[code]) - fits["a"][0][-1]),
-               "overshoot_b_mv": 1e3 * (modelfit.evaluate(fits["b"], mid[code]) - fits["b"][0][-1]),
-               "slope_a_mv_per_v": 1e3 * fits["a"][1], "slope_b_mv_per_v": 1e3 * fits["b"][1]}
+               "offset_a_mv": 1e3 * fits["a"][-1], "offset_b_mv": 1e3 * fits["b"][-1],
+               "overshoot_a_mv": 1e3 * (modelfit.evaluate(fits["a"], mid[code]) - fits["a"][-1]),
+               "overshoot_b_mv": 1e3 * (modelfit.evaluate(fits["b"], mid[code]) - fits["b"][-1])}
     return values, tables, summary

@@ -12,44 +12,28 @@ def check_numbers(*values):
 
 
 def overshoot_fit(samples):
-    """Least-squares fit of output errors (V) against the current (A) and the output level (V), from
-    (current, level, error) samples at two or three codes and one or more levels:
-
-        error = offset + k1 * current + k2 * current**2 + slope * (level - 0.5)
-
-    The current's polynomial has degree one less than the number of distinct currents, at most 2,
-    and the slope term is fitted only where the samples span more than one level. Returns
-    (coefficients of the current, highest power first and the offset last, slope)."""
+    """Polynomial in the current (A) through (current, output error in V) samples at two or three
+    codes, of degree one less than the number of currents, at most 2: highest power first. Its
+    constant term is the fixed offset, and the rest the overshoot, near k * current with k the
+    effective delay over the output load."""
     if len(samples) < 2:
         raise ValueError("a fit needs samples at two codes at least")
-    for current, level, error in samples:
-        check_numbers(current, level, error)
-    currents = np.array([current for current, _, _ in samples]) * 1e6
-    levels = np.array([level for _, level, _ in samples]) - 0.5
-    errors = np.array([error for _, _, error in samples])
-    degree = min(2, len(set(currents.tolist())) - 1)
-    if degree < 1:
+    for current, error in samples:
+        check_numbers(current, error)
+    currents = np.array([current for current, _ in samples])
+    errors = np.array([error for _, error in samples])
+    distinct = len(set(currents.tolist()))
+    if distinct < 2:
         raise ValueError("the samples share one current")
-    columns = [currents ** power for power in range(degree, -1, -1)]
-    with_slope = np.ptp(levels) > 0.05
-    if with_slope:
-        columns.append(levels)
-    matrix = np.column_stack(columns)
-    if len(samples) < matrix.shape[1]:
-        raise ValueError("fewer samples than terms")
-    solution, _, rank, _ = np.linalg.lstsq(matrix, errors, rcond=None)
-    if rank < matrix.shape[1]:
-        raise ValueError("the samples do not fix every term")
-    # back from uA to A
-    coefficients = tuple(float(value) * 1e6 ** power
-                         for value, power in zip(solution[:degree + 1], range(degree, -1, -1)))
-    return coefficients, float(solution[-1]) if with_slope else 0.0
+    # fitted in uA, to keep the powers in range
+    coefficients = np.polyfit(currents * 1e6, errors, min(2, distinct - 1))
+    scale = 1e6 ** np.arange(len(coefficients) - 1, -1, -1)
+    return tuple(float(value) for value in coefficients * scale)
 
 
-def evaluate(fit, current, level=0.5):
-    coefficients, slope = fit
-    check_numbers(current, level)
-    return float(np.polyval(coefficients, current)) + slope * (level - 0.5)
+def evaluate(coefficients, current):
+    check_numbers(current)
+    return float(np.polyval(coefficients, current))
 
 
 def interpolate(table, x):

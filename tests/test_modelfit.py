@@ -10,31 +10,30 @@ from onez import modelfit
 
 class OvershootFit(unittest.TestCase):
     def test_known_line(self):
-        (k, offset), slope = modelfit.overshoot_fit([(40e-6, 0.5, 0.001 + 40e-6 * 500),
-                                                     (150e-6, 0.5, 0.001 + 150e-6 * 500)])
-        self.assertAlmostEqual(k, 500, places=6)
-        self.assertAlmostEqual(offset, 0.001, places=9)
-        self.assertEqual(slope, 0.0)
+        fit = modelfit.overshoot_fit([(40e-6, 0.001 + 40e-6 * 500), (150e-6, 0.001 + 150e-6 * 500)])
+        self.assertEqual(len(fit), 2)
+        self.assertAlmostEqual(fit[0], 500, places=6)
+        self.assertAlmostEqual(fit[1], 0.001, places=9)
 
-    def test_known_parabola_and_slope(self):
-        def error(current, level):
-            return -0.05 + 600 * current - 1e6 * current ** 2 - 0.004 * (level - 0.5)
-        samples = [(current, level, error(current, level)) for current in (33e-6, 97e-6, 153e-6)
-                   for level in (0.5, 0.72)]
-        fit = modelfit.overshoot_fit(samples)
-        (k2, k1, offset), slope = fit
-        self.assertAlmostEqual(k2, -1e6, delta=1)
-        self.assertAlmostEqual(k1, 600, places=4)
-        self.assertAlmostEqual(offset, -0.05, places=9)
-        self.assertAlmostEqual(slope, -0.004, places=9)
-        self.assertAlmostEqual(modelfit.evaluate(fit, 80e-6, 0.3), error(80e-6, 0.3), places=9)
-        reversed_fit = modelfit.overshoot_fit(samples[::-1])
-        self.assertAlmostEqual(reversed_fit[1], slope, places=9)
+    def test_known_parabola(self):
+        def error(current):
+            return -0.05 + 600 * current - 1e6 * current ** 2
+        fit = modelfit.overshoot_fit([(current, error(current)) for current in (33e-6, 97e-6, 153e-6)])
+        self.assertAlmostEqual(fit[0], -1e6, delta=1)
+        self.assertAlmostEqual(fit[1], 600, places=4)
+        self.assertAlmostEqual(fit[2], -0.05, places=9)
+        self.assertAlmostEqual(modelfit.evaluate(fit, 80e-6), error(80e-6), places=9)
+
+    def test_order_does_not_matter(self):
+        points = [(40e-6, -0.004), (150e-6, 0.006)]
+        for forward, backward in zip(modelfit.overshoot_fit(points), modelfit.overshoot_fit(points[::-1])):
+            self.assertAlmostEqual(forward, backward, places=9)
+        k, offset = modelfit.overshoot_fit(points)
+        self.assertAlmostEqual(k, 0.01 / 110e-6, places=6)
+        self.assertAlmostEqual(offset, -0.004 - 40e-6 * 0.01 / 110e-6, places=9)
 
     def test_bad_samples_fail(self):
-        for points in ([], [(1e-5, 0.5, 0.0)], [(1e-5, 0.5, 0.0), (1e-5, 0.5, 0.001)],
-                       [(1e-5, 0.5, float("nan")), (2e-5, 0.5, 0.0)],
-                       [(1e-5, 0.5, 0.0), (2e-5, 0.7, 0.001)]):
+        for points in ([], [(1e-5, 0.0)], [(1e-5, 0.0), (1e-5, 0.001)], [(1e-5, float("nan")), (2e-5, 0.0)]):
             with self.assertRaises(ValueError):
                 modelfit.overshoot_fit(points)
 
@@ -59,21 +58,21 @@ class TrimCode(unittest.TestCase):
     CURRENTS = {code: 33.3e-6 + 8e-6 * code for code in range(16)}
 
     def test_known_crossing(self):
-        self.assertEqual(modelfit.trim_code(self.CURRENTS, [((100.0, -0.009), 0.0)]), 7)
+        self.assertEqual(modelfit.trim_code(self.CURRENTS, [(100.0, -0.009)]), 7)
 
     def test_mean_over_mdacs(self):
         # one mdac alone would choose code 4, the other code 10
-        lines = [((100.0, -0.00653), 0.0), ((100.0, -0.01133), 0.02)]
+        lines = [(100.0, -0.00653), (100.0, -0.01133)]
         self.assertEqual(modelfit.trim_code(self.CURRENTS, lines), 7)
         self.assertEqual(modelfit.trim_code(self.CURRENTS, lines[::-1]), 7)
 
     def test_ends_are_reachable(self):
-        self.assertEqual(modelfit.trim_code(self.CURRENTS, [((100.0, 0.01), 0.0)]), 0)
-        self.assertEqual(modelfit.trim_code(self.CURRENTS, [((100.0, -0.05), 0.0)]), 15)
+        self.assertEqual(modelfit.trim_code(self.CURRENTS, [(100.0, 0.01)]), 0)
+        self.assertEqual(modelfit.trim_code(self.CURRENTS, [(100.0, -0.05)]), 15)
 
     def test_missing_codes_fail(self):
         with self.assertRaises(ValueError):
-            modelfit.trim_code({code: 1e-5 for code in range(15)}, [((1.0, 0.0), 0.0)])
+            modelfit.trim_code({code: 1e-5 for code in range(15)}, [(1.0, 0.0)])
         with self.assertRaises(ValueError):
             modelfit.trim_code(self.CURRENTS, [])
 
