@@ -51,6 +51,20 @@ column.
 | `power.power_uw` (power) | at most 480 uW | 468 | | | 425 (e6f3a75) | 448 |
 | `noise.input_noise_uv` (stretch, an estimate from `.noise`) | 150 uV | 312 | 230 | 506 | 332 / 245 / 541 (139769f), all missed | |
 
+The model's rows come from `signoff sim signoff/onez.toml model` and `agreement` at 803c312 and
+8f4ad09, whose parameters were taken from the drawn cells extracted, as in CI:
+
+| Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| `model.sndr_db` (sndr; stretch row sndr_stretch at 56 dB) | at least 50 dB | 52.20 | 54.41 | 48.34 (missed) |
+| `model.trim_code` (printed, the model's own) | | 6 | 3 | 11 |
+| `agreement.residue_difference_mv` (model_agreement) | at most 0.5 mV | 0.69 (missed) | | |
+
+The SNDR is noise-bound: each residue carries 0.69 / 0.51 / 1.12 mV rms at the output, nearly all of
+it the detector's noise over the summing node's share of C2, so ff_hot misses. The agreement misses
+at the top of the output range, where the transistors' ramp slows and the model's dc current does
+not (see the residue rows above).
+
 Between the two CI runs the detector was drawn, the trim law became 33.3 + 8 uA a code, the core's
 transients moved from gear to trapezoidal integration, and the timing generator gained the longer
 tracking of `vin` after the early h9, the short h9 preset and the guard on B's window (see Timing).
@@ -64,9 +78,7 @@ row misses at ss_cold, where the lower current of trim code 3 makes the h9 trans
 leaves A less time to track `vin`. The settle row holds at ss_cold with 0.3 ns to spare.
 
 The cells' own rows, on their extracted netlists, are under Layout, the logic's bench and reset test
-under Benches, and its routing and slack rows under Logic flow. The SNDR row of the behavioural
-model and its agreement with the transistors are not built yet, and stand in `signoff/pending` with
-the circuit fault that the model must catch. The crossings run outside CI is described under Block
+under Benches, and its routing and slack rows under Logic flow. The crossings run outside CI is described under Block
 benches and crossings.
 
 ## Use
@@ -235,8 +247,27 @@ table whose levels do not rise, or a seed that is not a whole number stops the s
 | `vrefp`, `vcm`, `vrefn` | V | references | 0.75, 0.50, 0.25 |
 | `seed` | | seed of the noise draws, a whole number | 1 |
 
-No parameter is taken from block simulations yet, so the model has no corner, and its SNDR and
-agreement benches are not built.
+The `model` and `agreement` benches give the model its parameters at their own corner, from
+simulations of the cells as the main configuration has them (`onez/modelblocks.py`):
+
+| Parameter | Taken from |
+|---|---|
+| `ratio` | C1 and C2 over the whole summing-node capacitance, from the deck of the mdac_ratio row run again |
+| `offset`, `overshoot` | the output errors of B after A and A after B at 0.5 V in closed-loop runs of the core at codes 0, 8 and 15, fitted as a parabola in the current at each sample's output level, whose constant term is the offset; the overshoot table is the rest of that parabola at the model's code, over the current at 0.2 to 0.8 V |
+| current against level and code | a dc sweep of `onez_isrc` from 0.2 to 0.8 V at all 16 codes, enables on and 10 uA of reference |
+| trim code | the code whose mean error of A and B at 0.5 V lies nearest zero (the agreement bench takes code 8) |
+| `memory` (A) | A's error at 0.74 V after a stand-in h9 at 0.26 V against one at 0.74 V, code 8; B's is 0, not measured |
+| `noise` | the detector's input noise from the deck of the noise row, over the summing node's share of C2, and the kT/C of 1 pF of sampling capacitance times (1 + `ratio`), added in power; an estimate |
+| `hi_offset`, `lo_offset` | 0, not measured |
+
+The `model` bench then converts a tone of 0.245 V amplitude around 0.5 V (-0.18 dBFS), 41 cycles in
+16384 conversions at 2 MS/s (5.005 kHz), in `build/onez_model_tone.vvp`, drops the two codes after
+reset, and takes the SNDR from the tone's bin against every other bin but dc, with no window. The
+`agreement` bench runs the core at code 8 for nine levels from 0.26 to 0.74 V as three runs of three
+full units, feeds each transfer's sampled input and decision to the two MDAC models
+(`build/onez_model_residue.vvp`, no noise), and reports the largest difference between the model's
+and the transistors' residues. A's samples of `vin` take the input that the transistors sampled,
+because in these units A tracks `vin` in h0 alone and the input is still settling there.
 
 ## Layout
 
@@ -377,6 +408,8 @@ passes DRC and LVS and fails the on-resistance row at ss_cold (114 ohm).
 | `logic` | command (`benches/logic/onez_logic_tb.sv`, no corners) | logic_bench | `onez_adc_model` with the ideal parameter file, every code against a reference conversion, and the timing of `valid` and `sync` (see below) | 0.09 s |
 | `reset` | command (`benches/logic/onez_reset_tb.sv`, no corners) | logic_reset | `onez_seq` alone, reset with unknown inputs, then three conversions | below 0.01 s |
 | `power` | deck | power | the first conversion after reset, with `onez_seq` synthesized by Yosys onto kit cells (`build/onez_seq_syn.sp`) | 13.9 min |
+| `model` | command (`benches/model.py`) | sndr, sndr_stretch | block simulations for the model's parameters (see Behavioural model), then a 5.005 kHz tone of 16384 conversions through the model in Icarus | 7.1 min (380 s at ss_cold, 377 s at ff_hot) |
+| `agreement` | command (`benches/agreement.py`) | model_agreement | the model's parameters at code 8 without noise, then the residues of A and B at nine levels against the core's | 23.1 min |
 | `flow` | command (`flow/flow.py`), no corners | logic_routed, logic_slack_slow, logic_slack_fast | `onez_seq` from RTL to GDS in the OpenROAD flow, KLayout DRC and OpenSTA at the slow and fast Liberty corners (see Logic flow) | 111 s |
 
 CPU times are whole-process figures of `signoff sim BENCH --corner tt` (offset_mc with
@@ -441,6 +474,14 @@ The planted fault `tests/cases/c2_size.patch` leaves one of the four C2 units ou
 common-centroid plan, in the layout script and the schematic alike, so that LVS still matches and C2
 is 0.375 pF. It is built with `make extracted` and aimed at the `mdac_ratio` row, which read 33.2% with
 it at tt on a patched copy against -0.009% without it (extracted MDAC).
+
+The planted fault `tests/cases/c1_unit_on_output.patch` wires one C1 unit of the same plan to the
+output plate, again in the layout script and the schematic alike, so that C1 is three units and C2
+five and each stage has a gain of 1.6. The model takes that ratio from the extracted MDAC, and the
+fault is aimed at the sndr row: on a patched copy built with `make extracted model`, the model bench
+gave 21.9 dB at tt against 52.2 dB without it. The sndr row already misses at ff_hot without the
+fault, so only its tt and ss_cold corners tell the fault apart there. The `faults` check of
+`signoff run` has not been run on it outside CI.
 
 ### Logic bench and reset test
 
