@@ -7,7 +7,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export TMPDIR ?= /tmp
 MODEL := $(addprefix model/,onez_model_params.sv onez_sadc_model.sv onez_mdac_model.sv onez_timing_model.sv onez_adc_model.sv)
 
-.PHONY: all build logic model layout extracted convert flow test unit signoff signoff-cells crossings tables clean
+.PHONY: all build logic model records layout extracted convert flow test unit signoff signoff-cells crossings tables clean
 
 all: convert
 
@@ -33,6 +33,11 @@ model: build/onez_model_tone.vvp build/onez_model_residue.vvp
 build/onez_model_tone.vvp: $(MODEL) rtl/onez_seq.sv benches/model_tone.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $^
+
+# records too long for CI, on the model with the parameters of a model bench run
+PARAMS ?= build/signoff/onez/spec/model/tt/params.txt
+records: model
+	$(PYTHON) scripts/model_records.py $(PARAMS)
 
 build/onez_model_residue.vvp: model/onez_model_params.sv model/onez_mdac_model.sv benches/model_residue.sv
 	@mkdir -p build

@@ -257,6 +257,21 @@ droop at code 15 is already 0.55 % at 120 um and 1.32 % at 96 um; 16 um switches
 15, and 0.18 um switches left the current 5 % low at 0.74 V at ss_cold. Left: a wider ``vzc`` margin
 or a shorter detector delay to buy back the transfer time, and the short ramps at ff_hot.
 
+Model against the transistors
+-----------------------------
+The agreement bench compares the model's residues with the core's at code 8 at tt. A first version
+gave A the source's level as its input, and A's residues in the full units then read 2 to 6.5 mV
+below the model's: in those units A tracks ``vin`` in h0 alone, after its a3 residue, and the input is
+still settling from A's previous state when the sample is fixed. The model's memory term stands for
+the early h9 of real conversions instead, so the bench now feeds each transfer the input that the
+transistors sampled. The overshoot was then fitted in three ways, all on the same runs: a line in the
+current through codes 0 and 15 left B 0.97 mV off (computed by hand from the runs), a parabola through
+codes 0, 8 and 15 left 0.69 mV at the top of the output range, and the same with a slope against the
+output level, from a second unit at 0.74 V, left 5.7 mV, because A's slope, fitted once across codes
+whose currents differ by 4.6 times, was carried into every code alike. The parabola is kept. The
+model's current follows the dc sweep of ``onez_isrc``, which hardly falls over the output range,
+while the transistors' ramp slows at its top, so the model reads high there.
+
 Stage offset over mismatch
 --------------------------
 The offset_mc bench was run again with the kit's mismatch left in one cell and removed everywhere

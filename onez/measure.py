@@ -115,8 +115,8 @@ def ideal_code(vin):
     return math.floor((vin - VREFN) / (VREFP - VREFN) * CODES)
 
 
-def endpoint_inl_lsb(levels, codes):
-    """Largest distance of the codes from the line through the lowest and highest level."""
+def endpoint_errors(levels, codes):
+    """(level, distance of its code from the line through the lowest and highest level), by level."""
     if len(levels) != len(codes) or len(levels) < 3:
         raise ValueError("need at least three levels, each with its code")
     points = sorted(zip(levels, codes))
@@ -124,7 +124,12 @@ def endpoint_inl_lsb(levels, codes):
     if last_level == first_level:
         raise ValueError("levels are all equal")
     slope = (last_code - first_code) / (last_level - first_level)
-    return max(abs(code - (first_code + slope * (level - first_level))) for level, code in points)
+    return [(level, code - (first_code + slope * (level - first_level))) for level, code in points]
+
+
+def endpoint_inl_lsb(levels, codes):
+    """Largest distance of the codes from the line through the lowest and highest level."""
+    return max(abs(error) for _, error in endpoint_errors(levels, codes))
 
 
 def end_error_lsb(levels, codes):

@@ -127,6 +127,13 @@ class Linearity(unittest.TestCase):
         self.assertAlmostEqual(measure.endpoint_inl_lsb(levels, [20, 515, 1000]), 5.0, places=9)
         self.assertAlmostEqual(measure.endpoint_inl_lsb(list(reversed(levels)), [1000, 515, 20]), 5.0, places=9)
 
+    def test_errors_by_level_carry_their_sign(self):
+        errors = measure.endpoint_errors([0.74, 0.26, 0.5, 0.38], [1000, 20, 515, 262])
+        self.assertEqual([level for level, _ in errors], [0.26, 0.38, 0.5, 0.74])
+        self.assertAlmostEqual(errors[1][1], 262 - 265, places=9)
+        self.assertAlmostEqual(errors[2][1], 5.0, places=9)
+        self.assertEqual((errors[0][1], errors[3][1]), (0.0, 0.0))
+
     def test_inverted_codes_are_caught_at_the_ends(self):
         # a falling line is as straight as a rising one; the end check sees it
         levels = [0.26, 0.5, 0.74]

@@ -1,0 +1,80 @@
+#!/usr/bin/env python3
+"""The datasheet's plots from one signoff run of signoff/onez.toml: the 16-level INL of the convert
+bench at each corner, and the model's spectrum at tt."""
+
+import argparse
+import os
+import re
+import sys
+
+import matplotlib
+import numpy as np
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from onez import measure  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+CYCLES = 41
+
+
+def convert_points(run, corner):
+    """(level, code) of each conversion in one corner's convert log, sorted by level."""
+    path = os.path.join(run, "spec", "convert", corner, "command.log")
+    if not os.path.exists(path):
+        raise RuntimeError(f"{path} is missing")
+    with open(path) as handle:
+        points = [(float(level), int(code)) for level, code in
+                  re.findall(r"^level (\S+) V code (\d+) ideal \d+$", handle.read(), re.M)]
+    if len(points) != 16:
+        raise RuntimeError(f"{path}: {len(points)} levels, expected 16")
+    return sorted(points)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", help="a signoff output folder, such as build/signoff/onez")
+    parser.add_argument("--name", required=True, help="the run's name for the captions, such as a commit")
+    parser.add_argument("--out", default=os.path.join(ROOT, "doc"))
+    args = parser.parse_args()
+
+    try:
+        figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
+        for corner in CORNERS:
+            points = convert_points(args.run, corner)
+            errors = measure.endpoint_errors([level for level, _ in points], [code for _, code in points])
+            axes.plot([level for level, _ in errors], [error for _, error in errors], marker="o", label=corner)
+        axes.axhline(3, color="grey", linestyle=":")
+        axes.axhline(-3, color="grey", linestyle=":")
+        axes.set_xlabel("vin (V)")
+        axes.set_ylabel("INL (LSB)")
+        axes.set_title(f"16-level INL, extracted core ({args.name})", fontsize=10)
+        axes.legend(fontsize=8)
+        figure.tight_layout()
+        figure.savefig(os.path.join(args.out, "onez_inl.png"))
+
+        path = os.path.join(args.run, "spec", "model", "tt", "codes.txt")
+        if not os.path.exists(path):
+            raise RuntimeError(f"{path} is missing")
+        codes = np.loadtxt(path)
+        power = np.abs(np.fft.rfft((codes - codes.mean()) / 512)) ** 2 / len(codes) ** 2 * 2
+        power_db = 10 * np.log10(np.maximum(power, 1e-20) / power[CYCLES])
+        frequency = np.arange(len(power)) * 2e6 / len(codes)
+        figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
+        axes.plot(frequency[1:] / 1e3, power_db[1:], linewidth=0.6)
+        axes.set_xlabel("frequency (kHz)")
+        axes.set_ylabel("dB relative to the tone")
+        axes.set_ylim(-130, 5)
+        axes.set_title(f"model at tt, 5.005 kHz at -0.18 dBFS, 16384 codes ({args.name})", fontsize=10)
+        figure.tight_layout()
+        figure.savefig(os.path.join(args.out, "onez_spectrum.png"))
+    except (RuntimeError, ValueError, OSError) as error:
+        sys.exit(f"error: {error}")
+
+
+if __name__ == "__main__":
+    main()

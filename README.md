@@ -60,6 +60,12 @@ The model's rows come from `signoff sim signoff/onez.toml model` and `agreement`
 | `model.trim_code` (printed, the model's own) | | 6 | 3 | 11 |
 | `agreement.residue_difference_mv` (model_agreement) | at most 0.5 mV | 0.69 (missed) | | |
 
+The long records of the model (`make records`, parameters of the same model bench runs) gave DNL
+0.19 / 0.20 / 0.22 LSB and INL 0.19 / 0.97 / 0.30 LSB from a 262144-code sine histogram with no
+missing code, and 52.25 / 54.43 / 48.38 dB from a 65536-code tone, at tt / ss_cold / ff_hot, each in
+about 3.6 CPU minutes. The datasheet is `doc/datasheet.rst`, and `doc/trim_codes.rst` holds the trim
+codes from `scripts/trim_codes.py` at ca32502 (6 / 3 / 11, 11.4 CPU minutes).
+
 The SNDR is noise-bound: each residue carries 0.69 / 0.51 / 1.12 mV rms at the output, nearly all of
 it the detector's noise over the summing node's share of C2, so ff_hot misses. The agreement misses
 at the top of the output range, where the transistors' ramp slows and the model's dc current does
@@ -96,6 +102,10 @@ line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that 
 | `make extracted` | extracts the drawn cells and joins their parallel fingers into `build/merged/`, the netlists that `signoff/onez.toml` simulates |
 | `make crossings` | the crossing corners outside CI, on `crossings/crossings.toml` (see below) |
 | `make flow` | runs `onez_seq` through the OpenROAD flow into `build/flow/` and prints its routing violations and slacks |
+| `make model` | compiles the model's tone and residue testbenches into `build/` (also part of `make build`) |
+| `make records PARAMS=FILE` | the model's long records with the parameters of one model bench run (default: the tt run of the last `make signoff`): DNL and INL from a 262144-code sine histogram, and the SNDR of a 65536-code tone |
+| `python3 scripts/trim_codes.py` | the trim search at tt, ss_cold and ff_hot on `datasheet/trim.toml`, written into `doc/trim_codes.rst` for the datasheet |
+| `python3 scripts/plots.py RUN --name NAME` | the datasheet's INL and spectrum plots from a signoff output folder such as `build/signoff/onez` |
 
 The machine must have ngspice 45 with `d_cosim` for Icarus, Icarus Verilog, Yosys, `signoff`, the
 IHP SG13G2 kit under `$PDK_ROOT`, OpenROAD, KLayout and the OpenROAD flow scripts (ORFS) with the
@@ -614,9 +624,10 @@ The current source therefore misses its droop budget at low supply and 85 C, and
 | `design/` | device tables, their generator and the sizing scripts |
 | `benches/` | sign-off benches, `benches/blocks/` block benches, `benches/cells/` benches of the drawn cells, `benches/logic/` the Icarus testbenches |
 | `onez/` | measurement and deck code of the command benches |
-| `scripts/` | netlist conversion of the synthesized logic, finger merge of the extracted cells |
+| `scripts/` | netlist conversion of the synthesized logic, finger merge of the extracted cells, the trim search for the datasheet, the model's long records and the plots |
 | `signoff/` | the configuration, the copied locked limits and the pending list |
 | `layout/` | the layout script and the picture script |
 | `crossings/` | the configuration of the crossings run, outside CI |
+| `datasheet/` | the configuration of the trim search for the datasheet, outside CI |
 | `tests/` | unit tests; `tests/cases/` holds the planted faults |
-| `doc/` | design review table and design failures |
+| `doc/` | the datasheet, design review table, design failures and plots |
