@@ -124,6 +124,14 @@ no missing code at any corner. The model's linearity is better than the transist
 1.67 LSB over 16 levels), because its overshoot follows the dc current of the current source, which
 hardly falls over the output range; see the agreement row.
 
+.. image:: onez_inl.png
+
+The 16-level INL at each corner, extracted core, from the CI run of ca32502 (``scripts/plots.py``).
+
+.. image:: onez_spectrum.png
+
+The model's spectrum at tt, from the same run.
+
 From the model at tt and the power at tt, the Walden figure of merit P / (2^ENOB fs) is 703 fJ a
 conversion step and the Schreier figure SNDR + 10 log(fs / 2P) is 145.5 dB. Power is measured for
 the whole ADC only; its split by block is not measured.

@@ -63,8 +63,9 @@ The model's rows come from `signoff sim signoff/onez.toml model` and `agreement`
 The long records of the model (`make records`, parameters of the same model bench runs) gave DNL
 0.19 / 0.20 / 0.22 LSB and INL 0.19 / 0.97 / 0.30 LSB from a 262144-code sine histogram with no
 missing code, and 52.25 / 54.43 / 48.38 dB from a 65536-code tone, at tt / ss_cold / ff_hot, each in
-about 3.6 CPU minutes. The datasheet is `doc/datasheet.rst`, and `doc/trim_codes.rst` holds the trim
-codes from `scripts/trim_codes.py` at ca32502 (6 / 3 / 11, 11.4 CPU minutes).
+about 3.6 CPU minutes. The datasheet is `doc/datasheet.rst`, with the INL and spectrum plots
+(`doc/onez_inl.png`, `doc/onez_spectrum.png`) that `scripts/plots.py` drew from the CI run of
+ca32502, and `doc/trim_codes.rst` holds the trim codes from `scripts/trim_codes.py` at ca32502 (6 / 3 / 11, 11.4 CPU minutes).
 
 The SNDR is noise-bound: each residue carries 0.69 / 0.51 / 1.12 mV rms at the output, nearly all of
 it the detector's noise over the summing node's share of C2, so ff_hot misses. The agreement misses
@@ -477,8 +478,10 @@ of the present benches. With trapezoidal integration, the stage bench took 1385 
 three cells extracted 5454 CPU s at ss_cold (c44db9e, load about 10), of which one of its four
 processes took about 12 minutes longer than the others. Each command bench's `minutes` allows for a
 CI run in which every bench shares the cores. The whole CI run of c44db9e on a clean clone took 63
-minutes on 8 cores and 421 CPU minutes (`/usr/bin/time`; 476 at 139769f), over the aim of 200 CPU
-minutes, which `signoff/pending` lists.
+minutes on 8 cores and 421 CPU minutes (`/usr/bin/time`; 476 at 139769f), and that of ca32502, with
+the model, agreement and flow benches and the model's fault, 82 minutes and 515 CPU minutes (with
+about 26 CPU minutes of other simulations beside it), over the aim of 200 CPU minutes, which
+`signoff/pending` lists.
 
 The planted fault `tests/cases/c2_size.patch` leaves one of the four C2 units out of the
 common-centroid plan, in the layout script and the schematic alike, so that LVS still matches and C2
@@ -489,9 +492,9 @@ The planted fault `tests/cases/c1_unit_on_output.patch` wires one C1 unit of the
 output plate, again in the layout script and the schematic alike, so that C1 is three units and C2
 five and each stage has a gain of 1.6. The model takes that ratio from the extracted MDAC, and the
 fault is aimed at the sndr row: on a patched copy built with `make extracted model`, the model bench
-gave 21.9 dB at tt against 52.2 dB without it. The sndr row already misses at ff_hot without the
-fault, so only its tt and ss_cold corners tell the fault apart there. The `faults` check of
-`signoff run` has not been run on it outside CI.
+gave 21.9 dB at tt against 52.2 dB without it. Because the sndr row already misses at ff_hot without the
+fault, the `faults` check of the CI run of ca32502 could not tell the fault apart and failed it, and
+it stands in `signoff/pending` until the sndr row passes at every corner.
 
 ### Logic bench and reset test
 
