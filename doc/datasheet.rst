@@ -132,6 +132,13 @@ The 16-level INL at each corner, extracted core, from the CI run of ca32502 (``s
 
 The model's spectrum at tt, from the same run.
 
+.. image:: onez_transfer.png
+
+A's transfer of 0.74 V at tt and code 6, extracted core, from the wave bench of
+``datasheet/trim.toml`` at 6eaaa1a: the sample is fixed, the output is preset to 0.185 V, the
+current source ramps it while ``ena`` is high, and the detector stops it as ``vxa`` reaches its
+threshold, 12.9 ns after the transfer window opened.
+
 From the model at tt and the power at tt, the Walden figure of merit P / (2^ENOB fs) is 703 fJ a
 conversion step and the Schreier figure SNDR + 10 log(fs / 2P) is 145.5 dB. Power is measured for
 the whole ADC only; its split by block is not measured.

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """The datasheet's plots from one signoff run of signoff/onez.toml: the 16-level INL of the convert
-bench at each corner, and the model's spectrum at tt."""
+bench at each corner and the model's spectrum at tt, and, given the wave bench's data, a transfer."""
 
 import argparse
 import os
@@ -40,6 +40,8 @@ def main():
     parser.add_argument("run", help="a signoff output folder, such as build/signoff/onez")
     parser.add_argument("--name", required=True, help="the run's name for the captions, such as a commit")
     parser.add_argument("--out", default=os.path.join(ROOT, "doc"))
+    parser.add_argument("--wave", help="wave.txt of the wave bench (datasheet/trim.toml)")
+    parser.add_argument("--wave-name", help="the wave run's name, if not the same")
     args = parser.parse_args()
 
     try:
@@ -72,6 +74,23 @@ def main():
         axes.set_title(f"model at tt, 5.005 kHz at -0.18 dBFS, 16384 codes ({args.name})", fontsize=10)
         figure.tight_layout()
         figure.savefig(os.path.join(args.out, "onez_spectrum.png"))
+
+        if args.wave:
+            data = np.loadtxt(args.wave)
+            if data.ndim != 2 or data.shape[1] != 6:
+                raise RuntimeError(f"{args.wave}: expected time and three signals")
+            time = data[:, 0] * 1e9
+            window = (time > 104) & (time < 135)
+            figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
+            axes.plot(time[window], data[window, 1], label="outa")
+            axes.plot(time[window], data[window, 3], label="vxa")
+            axes.plot(time[window], data[window, 5] / 4, label="ena / 4")
+            axes.set_xlabel("time (ns)")
+            axes.set_ylabel("V")
+            axes.set_title(f"A's transfer of 0.74 V at tt, code 6 ({args.wave_name or args.name})", fontsize=10)
+            axes.legend(fontsize=8)
+            figure.tight_layout()
+            figure.savefig(os.path.join(args.out, "onez_transfer.png"))
     except (RuntimeError, ValueError, OSError) as error:
         sys.exit(f"error: {error}")
 

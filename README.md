@@ -65,7 +65,8 @@ The long records of the model (`make records`, parameters of the same model benc
 missing code, and 52.25 / 54.43 / 48.38 dB from a 65536-code tone, at tt / ss_cold / ff_hot, each in
 about 3.6 CPU minutes. The datasheet is `doc/datasheet.rst`, with the INL and spectrum plots
 (`doc/onez_inl.png`, `doc/onez_spectrum.png`) that `scripts/plots.py` drew from the CI run of
-ca32502, and `doc/trim_codes.rst` holds the trim codes from `scripts/trim_codes.py` at ca32502 (6 / 3 / 11, 11.4 CPU minutes).
+ca32502 and a transfer waveform (`doc/onez_transfer.png`) from the wave bench of
+`datasheet/trim.toml` at 6eaaa1a, and `doc/trim_codes.rst` holds the trim codes from `scripts/trim_codes.py` at ca32502 (6 / 3 / 11, 11.4 CPU minutes).
 
 The SNDR is noise-bound: each residue carries 0.69 / 0.51 / 1.12 mV rms at the output, nearly all of
 it the detector's noise over the summing node's share of C2, so ff_hot misses. The agreement misses
@@ -106,7 +107,7 @@ line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that 
 | `make model` | compiles the model's tone and residue testbenches into `build/` (also part of `make build`) |
 | `make records PARAMS=FILE` | the model's long records with the parameters of one model bench run (default: the tt run of the last `make signoff`): DNL and INL from a 262144-code sine histogram, and the SNDR of a 65536-code tone |
 | `python3 scripts/trim_codes.py` | the trim search at tt, ss_cold and ff_hot on `datasheet/trim.toml`, written into `doc/trim_codes.rst` for the datasheet |
-| `python3 scripts/plots.py RUN --name NAME` | the datasheet's INL and spectrum plots from a signoff output folder such as `build/signoff/onez` |
+| `python3 scripts/plots.py RUN --name NAME [--wave FILE]` | the datasheet's INL and spectrum plots from a signoff output folder such as `build/signoff/onez`, and the transfer plot from the `wave.txt` of `signoff sim datasheet/trim.toml wave --corner tt` |
 
 The machine must have ngspice 45 with `d_cosim` for Icarus, Icarus Verilog, Yosys, `signoff`, the
 IHP SG13G2 kit under `$PDK_ROOT`, OpenROAD, KLayout and the OpenROAD flow scripts (ORFS) with the
@@ -631,6 +632,6 @@ The current source therefore misses its droop budget at low supply and 85 C, and
 | `signoff/` | the configuration, the copied locked limits and the pending list |
 | `layout/` | the layout script and the picture script |
 | `crossings/` | the configuration of the crossings run, outside CI |
-| `datasheet/` | the configuration of the trim search for the datasheet, outside CI |
+| `datasheet/` | the configuration of the trim search and the transfer waveform for the datasheet, outside CI |
 | `tests/` | unit tests; `tests/cases/` holds the planted faults |
 | `doc/` | the datasheet, design review table, design failures and plots |
