@@ -35,6 +35,16 @@ def convert_points(run, corner):
     return sorted(points)
 
 
+def finish(figure, axes, labels, title, path, legend=True):
+    axes.set_xlabel(labels[0])
+    axes.set_ylabel(labels[1])
+    axes.set_title(title, fontsize=10)
+    if legend:
+        axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="a signoff output folder, such as build/signoff/onez")
@@ -52,12 +62,8 @@ def main():
             axes.plot([level for level, _ in errors], [error for _, error in errors], marker="o", label=corner)
         axes.axhline(3, color="grey", linestyle=":")
         axes.axhline(-3, color="grey", linestyle=":")
-        axes.set_xlabel("vin (V)")
-        axes.set_ylabel("INL (LSB)")
-        axes.set_title(f"16-level INL, extracted core ({args.name})", fontsize=10)
-        axes.legend(fontsize=8)
-        figure.tight_layout()
-        figure.savefig(os.path.join(args.out, "onez_inl.png"))
+        finish(figure, axes, ("vin (V)", "INL (LSB)"), f"16-level INL, extracted core ({args.name})",
+               os.path.join(args.out, "onez_inl.png"))
 
         path = os.path.join(args.run, "spec", "model", "tt", "codes.txt")
         if not os.path.exists(path):
@@ -68,12 +74,10 @@ def main():
         frequency = np.arange(len(power)) * 2e6 / len(codes)
         figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
         axes.plot(frequency[1:] / 1e3, power_db[1:], linewidth=0.6)
-        axes.set_xlabel("frequency (kHz)")
-        axes.set_ylabel("dB relative to the tone")
         axes.set_ylim(-130, 5)
-        axes.set_title(f"model at tt, 5.005 kHz at -0.18 dBFS, 16384 codes ({args.name})", fontsize=10)
-        figure.tight_layout()
-        figure.savefig(os.path.join(args.out, "onez_spectrum.png"))
+        finish(figure, axes, ("frequency (kHz)", "dB relative to the tone"),
+               f"model at tt, 5.005 kHz at -0.18 dBFS, 16384 codes ({args.name})",
+               os.path.join(args.out, "onez_spectrum.png"), legend=False)
 
         if args.wave:
             data = np.loadtxt(args.wave)
@@ -85,12 +89,9 @@ def main():
             axes.plot(time[window], data[window, 1], label="outa")
             axes.plot(time[window], data[window, 3], label="vxa")
             axes.plot(time[window], data[window, 5] / 4, label="ena / 4")
-            axes.set_xlabel("time (ns)")
-            axes.set_ylabel("V")
-            axes.set_title(f"A's transfer of 0.74 V at tt, code 6 ({args.wave_name or args.name})", fontsize=10)
-            axes.legend(fontsize=8)
-            figure.tight_layout()
-            figure.savefig(os.path.join(args.out, "onez_transfer.png"))
+            finish(figure, axes, ("time (ns)", "V"),
+                   f"A's transfer of 0.74 V at tt, code 6 ({args.wave_name or args.name})",
+                   os.path.join(args.out, "onez_transfer.png"))
     except (RuntimeError, ValueError, OSError) as error:
         sys.exit(f"error: {error}")
 
