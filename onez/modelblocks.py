@@ -1,6 +1,7 @@
 """Block simulations at a bench's corner that give the behavioural model its parameters."""
 
 import os
+import subprocess
 
 import numpy as np
 
@@ -12,7 +13,7 @@ MEMORY_CODE = 8
 MEMORY_TARGET = 0.74
 MEMORY_STARTS = (0.26, 0.74)
 SWEEP = (0.2, 0.8, 0.025)
-THRESHOLDS = {"vthp": 0.5625, "vthn": 0.4375}
+TONE_BINARY = os.path.join(sim.ROOT, "build", "onez_model_tone.vvp")
 # C1 + C2 as drawn, for the kT/C of each sample
 SAMPLING_F = 1.0e-12
 BOLTZMANN = 1.380649e-23
@@ -96,8 +97,7 @@ def closed_loop(site):
     samples = {"a": [], "b": []}
     for (_, code, _, _), rows in fit:
         for name, mdac in (("a3", "a"), ("b2", "b")):
-            for row in rows[name]:
-                error = row["vout"] - (2 * row["vin"] - measure.REFERENCES[row["decision"]])
+            for row, error in zip(rows[name], stagebench.errors(rows[name])):
                 samples[mdac].append((code, row["vout"], error))
 
     after = {}
@@ -107,7 +107,7 @@ def closed_loop(site):
         if len(singles) != 1:
             raise sim.SimulationError(f"memory run after {start} V: {len(singles)} samples")
         row = singles[0]
-        after[start] = row["vout"] - (2 * MEMORY_TARGET - measure.REFERENCES[row["decision"]])
+        after[start] = measure.residue_errors([(MEMORY_TARGET, row["vout"], row["decision"])])[0]
     return samples, after
 
 
@@ -136,15 +136,16 @@ def parameters(site, code=None):
     temperature = os.environ.get("SIGNOFF_TEMP")
     if temperature is None:
         raise sim.SimulationError("SIGNOFF_TEMP is unset")
-    sampling = (1 + share_c1 / share_c2) * (BOLTZMANN * (float(temperature) + 273.15) / SAMPLING_F) ** 0.5
+    ratio = share_c1 / share_c2
+    sampling = (1 + ratio) * (BOLTZMANN * (float(temperature) + 273.15) / SAMPLING_F) ** 0.5
     output_noise = ((noise_vx / share_c2) ** 2 + sampling ** 2) ** 0.5
 
-    values = {"vrefp": measure.VREFP, "vcm": 0.5, "vrefn": measure.VREFN, "seed": 1}
-    values.update(THRESHOLDS)
+    values = {"vrefp": measure.REFERENCES[1], "vcm": measure.REFERENCES[0], "vrefn": measure.REFERENCES[-1],
+              "vthp": levels.THRESHOLD_HIGH, "vthn": levels.THRESHOLD_LOW, "seed": 1}
     tables = {}
     for mdac, fit in fits.items():
         offset = fit[-1]
-        values[f"{mdac}.ratio"] = share_c1 / share_c2
+        values[f"{mdac}.ratio"] = ratio
         values[f"{mdac}.offset"] = offset
         values[f"{mdac}.noise"] = output_noise
         values[f"{mdac}.memory"] = share if mdac == "a" else 0.0
@@ -152,10 +153,31 @@ def parameters(site, code=None):
         values[f"{mdac}.lo_offset"] = 0.0
         tables[f"{mdac}.overshoot"] = [(level, modelfit.evaluate(fit, current) - offset)
                                        for level, current in currents[code]]
-    summary = {"trim_code": code, "ratio": share_c1 / share_c2, "beta": share_c2,
+    summary = {"trim_code": code, "ratio": ratio, "beta": share_c2,
                "noise_detector_mv": 1e3 * noise_vx / share_c2, "noise_sampling_mv": 1e3 * sampling,
                "noise_out_mv": 1e3 * output_noise, "memory": share,
                "offset_a_mv": 1e3 * fits["a"][-1], "offset_b_mv": 1e3 * fits["b"][-1],
                "overshoot_a_mv": 1e3 * (modelfit.evaluate(fits["a"], mid[code]) - fits["a"][-1]),
                "overshoot_b_mv": 1e3 * (modelfit.evaluate(fits["b"], mid[code]) - fits["b"][-1])}
     return values, tables, summary
+
+
+def tone_codes(params, codes_path, samples, cycles, amplitude, timeout=1800):
+    """Codes of the model for a coherent tone around vcm, from Icarus (build/onez_model_tone.vvp),
+    with its log beside the codes."""
+    if not os.path.exists(TONE_BINARY):
+        raise sim.SimulationError(f"{TONE_BINARY} is missing; run make model first")
+    params, codes_path = os.path.abspath(params), os.path.abspath(codes_path)
+    run = subprocess.run(["vvp", "-n", TONE_BINARY, f"+params={params}", f"+codes={codes_path}",
+                          f"+samples={samples}", f"+cycles={cycles}", f"+amplitude={amplitude}"],
+                         capture_output=True, text=True, cwd=os.path.dirname(codes_path), timeout=timeout)
+    log = run.stdout + run.stderr
+    with open(os.path.splitext(codes_path)[0] + ".log", "w") as handle:
+        handle.write(log)
+    if run.returncode != 0 or "FATAL" in log:
+        raise sim.SimulationError("the model failed: " + log.strip()[-500:])
+    with open(codes_path) as handle:
+        values = [int(line) for line in handle if line.strip()]
+    if len(values) != samples:
+        raise sim.SimulationError(f"{len(values)} codes, expected {samples}")
+    return values

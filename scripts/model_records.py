@@ -4,15 +4,13 @@ from the histogram of an overdriving sine, and the SNDR of a long coherent tone.
 
 import argparse
 import os
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from onez import linearity, modelfit  # noqa: E402
+from onez import linearity, modelblocks, modelfit, sim  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-BINARY = os.path.join(ROOT, "build", "onez_model_tone.vvp")
 # (samples, cycles, amplitude in V); the histogram's sine reaches 3% past both ends of the range
 HISTOGRAM = (262144, 4099, 0.2575)
 SPECTRUM = (65536, 163, 0.245)
@@ -20,16 +18,11 @@ SPECTRUM = (65536, 163, 0.245)
 
 def codes(params, folder, name, record):
     samples, cycles, amplitude = record
-    path = os.path.join(folder, f"{name}.txt")
-    run = subprocess.run(["vvp", "-n", BINARY, f"+params={params}", f"+codes={path}", f"+samples={samples}",
-                          f"+cycles={cycles}", f"+amplitude={amplitude}"], capture_output=True, text=True)
-    if run.returncode != 0 or "FATAL" in run.stdout + run.stderr:
-        sys.exit(f"error: the model failed: {(run.stdout + run.stderr).strip()[-400:]}")
-    with open(path) as handle:
-        values = [int(line) for line in handle if line.strip()]
-    if len(values) != samples:
-        sys.exit(f"error: {len(values)} codes, expected {samples}")
-    return values
+    try:
+        return modelblocks.tone_codes(params, os.path.join(folder, f"{name}.txt"), samples, cycles, amplitude,
+                                      timeout=3600)
+    except sim.SimulationError as error:
+        sys.exit(f"error: {error}")
 
 
 def main():
@@ -37,8 +30,6 @@ def main():
     parser.add_argument("params", help="params.txt of a model bench run")
     parser.add_argument("--out", default=os.path.join(ROOT, "build", "records"))
     args = parser.parse_args()
-    if not os.path.exists(BINARY):
-        sys.exit(f"error: {BINARY} is missing; run make model first")
     if not os.path.exists(args.params):
         sys.exit(f"error: {args.params} is missing")
     os.makedirs(args.out, exist_ok=True)
