@@ -272,6 +272,17 @@ whose currents differ by 4.6 times, was carried into every code alike. The parab
 model's current follows the dc sweep of ``onez_isrc``, which hardly falls over the output range,
 while the transistors' ramp slows at its top, so the model reads high there.
 
+SNDR at ff_hot
+--------------
+The model bench gives 52.20 / 54.41 / 48.34 dB at tt / ss_cold / ff_hot (803c312, parameters from the
+extracted cells), so ff_hot misses the 50 dB row. Each residue there carries 1.12 mV rms at the
+output, and nearly all of it is the detector's 506 uV of input noise (the noise row's `.noise`
+estimate) over the summing node's 0.457 share of C2; kT/C adds 0.14 mV. The model's linearity is
+not the limit: its histogram INL is 0.30 LSB there. The fix lies in the detector's noise, which the
+resized two-pair cut brought to 269 uV at ff_hot, but that cut missed the residue row and is not
+taken, so none is made yet. The model's circuit fault, aimed at this row, cannot be judged until it
+passes.
+
 Stage offset over mismatch
 --------------------------
 The offset_mc bench was run again with the kit's mismatch left in one cell and removed everywhere
