@@ -420,8 +420,8 @@ passes DRC and LVS and fails the on-resistance row at ss_cold (114 ohm).
 | `logic` | command (`benches/logic/onez_logic_tb.sv`, no corners) | logic_bench | `onez_adc_model` with the ideal parameter file, every code against a reference conversion, and the timing of `valid` and `sync` (see below) | 0.09 s |
 | `reset` | command (`benches/logic/onez_reset_tb.sv`, no corners) | logic_reset | `onez_seq` alone, reset with unknown inputs, then three conversions | below 0.01 s |
 | `power` | deck | power | the first conversion after reset, with `onez_seq` synthesized by Yosys onto kit cells (`build/onez_seq_syn.sp`) | 13.9 min |
-| `model` | command (`benches/model.py`) | sndr, sndr_stretch | block simulations for the model's parameters (see Behavioural model), then a 5.005 kHz tone of 16384 conversions through the model in Icarus | 7.1 min (380 s at ss_cold, 377 s at ff_hot) |
-| `agreement` | command (`benches/agreement.py`) | model_agreement | the model's parameters at code 8 without noise, then the residues of A and B at nine levels against the core's | 23.1 min |
+| `model` | command (`benches/model.py`) | sndr, sndr_stretch | block simulations for the model's parameters (see Behavioural model), then a 5.005 kHz tone of 16384 conversions through the model in Icarus | 7.1 min (380 s at ss_cold, 377 s at ff_hot; 803c312, /usr/bin/time) |
+| `agreement` | command (`benches/agreement.py`) | model_agreement | the model's parameters at code 8 without noise, then the residues of A and B at nine levels against the core's | 23.1 min (8f4ad09, /usr/bin/time) |
 | `flow` | command (`flow/flow.py`), no corners | logic_routed, logic_slack_slow, logic_slack_fast | `onez_seq` from RTL to GDS in the OpenROAD flow, KLayout DRC and OpenSTA at the slow and fast Liberty corners (see Logic flow) | 111 s |
 
 CPU times are whole-process figures of `signoff sim BENCH --corner tt` (offset_mc with
