@@ -7,11 +7,11 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export TMPDIR ?= /tmp
 MODEL := $(addprefix model/,onez_model_params.sv onez_sadc_model.sv onez_mdac_model.sv onez_timing_model.sv onez_adc_model.sv)
 
-.PHONY: all build logic model records layout extracted convert flow test unit signoff signoff-cells crossings tables clean
+.PHONY: all build logic model power records layout extracted convert flow test unit signoff signoff-cells crossings tables clean
 
 all: convert
 
-build: build/onez_seq.vvp logic model build/onez_seq_syn.sp extracted
+build: build/onez_seq.vvp logic model build/onez_seq_syn.sp extracted power
 
 build/onez_seq.vvp: rtl/onez_seq.sv
 	@mkdir -p build
@@ -52,6 +52,13 @@ build/onez_seq_syn.json: rtl/onez_seq.sv synth/onez_seq.ys build/liberty/typ.lib
 
 build/onez_seq_syn.sp: build/onez_seq_syn.json scripts/netlist_spice.py
 	$(PYTHON) scripts/netlist_spice.py $< $(STDCELL_SPICE) --top onez_seq --out $@
+
+# the hierarchy with a supply net per block, for the power bench's split by block
+POWER_SPLIT := $(addprefix build/power/,onez_adc.sp onez_core.sp onez_stage.sp onez_sadc.sp)
+power: $(POWER_SPLIT)
+
+$(POWER_SPLIT) &: scripts/split_supplies.py scripts/merge_fingers.py spice/onez_adc.sp spice/onez_core.sp spice/onez_stage.sp spice/onez_sadc.sp
+	$(PYTHON) scripts/split_supplies.py --out build/power
 
 layout:
 	$(KLAYOUT_PYTHON) layout/onez_layout.py --out build/gds

@@ -44,7 +44,7 @@ column.
 | `stage.trim_code` (project row trim_range) | 3 to 12 | 6 | 3 | 11 | 6 (c45fe61) / 2 / 12 (e6f3a75) | 9 / 5 / 15 |
 | `mdac_ratio.ratio_error_pct` (project row mdac_ratio) | within +-0.1% | -0.0087 | -0.0087 | -0.0088 | 0.0001 / 0.00002 / 0.0000 (c45fe61) | -0.0087 / -0.0087 / -0.0088 |
 | `timing.sync_after_sample_ns` (project row sync_after_sample) | at least 1 ns | 2.79 | 4.48 | 1.78 | (the timing generator is not drawn) | 2.80 / 4.49 / 1.79 |
-| `zcd_loop.phase_margin_deg` (project row zcd_stability) | at least 45 degrees | 57.96 | 61.86 | 59.75 | (the inverter comes from the schematic) | 58.0 / 61.9 / 59.8 |
+| `zcd_loop.phase_margin_deg` (stability) | at least 45 degrees | 57.96 | 61.86 | 59.75 | (the inverter comes from the schematic) | 58.0 / 61.9 / 59.8 |
 | `offset_mc.offset_mv`, sigma of 20 samples (offset_sigma) | at most 2 mV | 2.58 (missed) | | | 2.52 (f212405) | 2.66 |
 | `offset_mc.offset_b_mv`, sigma of 20 samples (project row offset_b_sigma) | at most 2 mV | 3.13 (missed) | | | 2.71 (f212405) | 2.47 |
 | `offset_mc.offset_diff_mv`, sigma of 20 samples (printed) | | 2.27 | | | 1.91 (f212405) | 2.26 |
@@ -416,7 +416,7 @@ passes DRC and LVS and fails the on-resistance row at ss_cold (114 ohm).
 | `noise` | deck | noise (stretch) | `.noise` of the detector at its trip point, referred to its input | 3 s |
 | `convert` | command (`benches/convert.py`) | convert, convert_typical, convert_ends | trim from the stage offsets at codes 0 and 15, interpolated, then 16 levels from 0.26 to 0.74 V as four processes of four back-to-back conversions, each level after one whose ideal h9 state lies far from it (printed), with `onez_seq` in Icarus through `d_cosim`; a register clocked by the fall of `sync` moves `vin` to the next level through the 5 kohm source with a 2 ns edge | 91 min at ss_cold (all three cells extracted, c44db9e) |
 | `timing` | deck (`benches/blocks/tgen_timing.sp`) | sync_after_sample | the timing generator alone, with one early h9 that trips and one that times out | 85 s |
-| `zcd_loop` | deck | zcd_stability | loop gain of the detector's threshold inverter around its feedback resistor (voltage and current injection) | 2 s |
+| `zcd_loop` | deck | stability | loop gain of the detector's threshold inverter around its feedback resistor (voltage and current injection) | 2 s |
 | `logic` | command (`benches/logic/onez_logic_tb.sv`, no corners) | logic_bench | `onez_adc_model` with the ideal parameter file, every code against a reference conversion, and the timing of `valid` and `sync` (see below) | 0.09 s |
 | `reset` | command (`benches/logic/onez_reset_tb.sv`, no corners) | logic_reset | `onez_seq` alone, reset with unknown inputs, then three conversions | below 0.01 s |
 | `power` | deck | power | the first conversion after reset, with `onez_seq` synthesized by Yosys onto kit cells (`build/onez_seq_syn.sp`) | 13.9 min |
