@@ -140,8 +140,44 @@ current source ramps it while ``ena`` is high, and the detector stops it as ``vx
 threshold, 12.9 ns after the transfer window opened.
 
 From the model at tt and the power at tt, the Walden figure of merit P / (2^ENOB fs) is 703 fJ a
-conversion step and the Schreier figure SNDR + 10 log(fs / 2P) is 145.5 dB. Power is measured for
-the whole ADC only; its split by block is not measured.
+conversion step and the Schreier figure SNDR + 10 log(fs / 2P) is 145.5 dB.
+
+Power by block
+--------------
+
+Over the first conversion after reset at tt (1.2 V, 27 C, 0.4 V input, trim code 8), extracted core,
+from the power bench at 55af17a (``signoff sim signoff/onez.toml power --corner tt``). Each block
+takes its supply through an ammeter of its own (``scripts/split_supplies.py`` writes the hierarchy
+with a supply net per block); both MDACs share each of their blocks' ammeters.
+
+=============================================  ==========  =====================================================
+Block                                          Power       What draws it
+=============================================  ==========  =====================================================
+current sources ``onez_isrc``, both            263.5 uW    always on, 97 uA each at code 8, with mirrors 
+zero-crossing detector ``onez_zcd``            127.6 uW    preamp tails, second stage, threshold inverters, bias
+timing generator ``onez_tgen``                 31.6 uW     phases, strobes and windows from the clock
+MDAC switches ``onez_mdac``, both              13.9 uW     bootstrapped and reference switch drivers
+logic ``onez_seq`` on kit cells                13.1 uW     sequencing and correction, synthesized
+bias pin, 10 uA at ``vdd``                     12.0 uW     the chip's bias generator, counted at the rail
+sub-ADC comparators ``onez_cmp``, four         4.2 uW      StrongARM latches and SR latches
+sub-ADC decoders, kit gates                    2.0 uW      decision to switch-select gates
+**total**                                      **467.8**   the ``power`` row, at most 480 uW
+=============================================  ==========  =====================================================
+
+The ammeters account for the whole supply current: total less the blocks is 0.0002 uW. The current
+sources take 56% and the detector 27%, which leaves 12 uW at tt for any change in either.
+
+Layout
+------
+
+.. image:: onez_cells.png
+
+The three drawn cells on one scale, from the top: ``onez_isrc`` (21965 um2), ``onez_mdac`` (41586 um2)
+and ``onez_zcd`` (20665 um2), as ``layout/onez_layout.py`` draws them at ffec6e9, pictured by
+``layout/snapshot.py``. DRC and LVS pass for each in its own configuration (CI run of c44db9e). One
+ADC holds one ``onez_zcd`` and two each of ``onez_isrc`` and ``onez_mdac``; ``onez_cmp``,
+``onez_tgen`` and the logic are not drawn here (the logic's own routed block is 119.6 um by 119.6 um,
+from the OpenROAD flow).
 
 Channel-to-channel memory
 -------------------------

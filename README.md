@@ -67,6 +67,10 @@ about 3.6 CPU minutes. The datasheet is `doc/datasheet.rst`, with the INL and sp
 (`doc/onez_inl.png`, `doc/onez_spectrum.png`) that `scripts/plots.py` drew from the CI run of
 ca32502 and a transfer waveform (`doc/onez_transfer.png`) from the wave bench of
 `datasheet/trim.toml` at 6eaaa1a, and `doc/trim_codes.rst` holds the trim codes from `scripts/trim_codes.py` at ca32502 (6 / 3 / 11, 11.4 CPU minutes).
+The datasheet's power by block is from the power bench at tt at 55af17a, extracted core: current
+sources 263.5 uW, detector 127.6 uW, timing generator 31.6 uW, MDAC switches 13.9 uW, logic 13.1 uW,
+bias pin 12.0 uW, comparators 4.2 uW and decoders 2.0 uW, 467.8 uW in all. Its drawn-core picture is
+`doc/onez_cells.png` (Layout, below).
 
 The SNDR is noise-bound: each residue carries 0.69 / 0.51 / 1.12 mV rms at the output, nearly all of
 it the detector's noise over the summing node's share of C2, so ff_hot misses. The agreement misses
@@ -419,7 +423,7 @@ passes DRC and LVS and fails the on-resistance row at ss_cold (114 ohm).
 | `zcd_loop` | deck | stability | loop gain of the detector's threshold inverter around its feedback resistor (voltage and current injection) | 2 s |
 | `logic` | command (`benches/logic/onez_logic_tb.sv`, no corners) | logic_bench | `onez_adc_model` with the ideal parameter file, every code against a reference conversion, and the timing of `valid` and `sync` (see below) | 0.09 s |
 | `reset` | command (`benches/logic/onez_reset_tb.sv`, no corners) | logic_reset | `onez_seq` alone, reset with unknown inputs, then three conversions | below 0.01 s |
-| `power` | deck | power | the first conversion after reset, with `onez_seq` synthesized by Yosys onto kit cells (`build/onez_seq_syn.sp`) | 13.9 min |
+| `power` | deck | power | the first conversion after reset, with `onez_seq` synthesized by Yosys onto kit cells (`build/onez_seq_syn.sp`), and its split by block: each block takes its supply through an ammeter of its own, on the hierarchy that `scripts/split_supplies.py` writes to `build/power/` (datasheet, Power by block) | 13.9 min |
 | `model` | command (`benches/model.py`) | sndr, sndr_stretch | block simulations for the model's parameters (see Behavioural model), then a 5.005 kHz tone of 16384 conversions through the model in Icarus | 7.1 min (380 s at ss_cold, 377 s at ff_hot; 803c312, /usr/bin/time) |
 | `agreement` | command (`benches/agreement.py`) | model_agreement | the model's parameters at code 8 without noise, then the residues of A and B at nine levels against the core's | 23.1 min (8f4ad09, /usr/bin/time) |
 | `flow` | command (`flow/flow.py`), no corners | logic_routed, logic_slack_slow, logic_slack_fast | `onez_seq` from RTL to GDS in the OpenROAD flow, KLayout DRC and OpenSTA at the slow and fast Liberty corners (see Logic flow) | 111 s |
@@ -628,7 +632,7 @@ The current source therefore misses its droop budget at low supply and 85 C, and
 | `design/` | device tables, their generator and the sizing scripts |
 | `benches/` | sign-off benches, `benches/blocks/` block benches, `benches/cells/` benches of the drawn cells, `benches/logic/` the Icarus testbenches |
 | `onez/` | measurement and deck code of the command benches |
-| `scripts/` | netlist conversion of the synthesized logic, finger merge of the extracted cells, the trim search for the datasheet, the model's long records and the plots |
+| `scripts/` | netlist conversion of the synthesized logic, finger merge of the extracted cells, the per-block supply split for the power bench, the trim search for the datasheet, the model's long records and the plots |
 | `signoff/` | the configuration, the copied locked limits and the pending list |
 | `layout/` | the layout script and the picture script |
 | `crossings/` | the configuration of the crossings run, outside CI |
