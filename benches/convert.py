@@ -6,15 +6,13 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from onez import levels as ordering, measure, sim, stagebench  # noqa: E402
+from onez import cosim as logic, levels as ordering, measure, sim, stagebench  # noqa: E402
 
 LEVELS = [round(0.26 + 0.032 * step, 4) for step in range(16)]
 PROCESSES = 4
 CONVERSION_NS = 500.0
 FIRST_EDGE_NS = 155.0
 MAX_STEP_PS = 100
-VVP = os.path.join(sim.ROOT, "build", "onez_seq.vvp")
-COSIM = os.path.join(sim.ROOT, "benches", "onez_seq_cosim.sp")
 ADC = ("xadc vdd 0 clk rst_n vin vrefp vcm vcmx vrefn vthp vthn vzc vpre_hi vpre_lo ibias t3 t2 t1 t0 "
        + " ".join(f"dout{bit}" for bit in range(9, -1, -1)) + " valid sync onez_adc")
 
@@ -86,10 +84,8 @@ def body(vdd, levels, code, cosim):
 def main():
     try:
         site = sim.corner()
-        if not os.path.exists(VVP):
-            raise sim.SimulationError(f"{VVP} is missing; run make first")
-        with open(COSIM) as handle:
-            cosim = handle.read().replace("@VVP@", VVP)
+        files = logic.files()
+        cosim = logic.subcircuit()
 
         # trim from the stage offsets at the end codes, interpolated
         code, _ = stagebench.trim_estimate(site, max_step_ps=MAX_STEP_PS)
@@ -109,7 +105,7 @@ def main():
             folder = os.path.join(site["folder"], f"convert{index}")
             text = sim.deck(site, f"onez convert {index}", body(site["vdd"], chunk, code, cosim))
             jobs.append((folder, text, chunk))
-        logs = sim.run_all([(folder, text) for folder, text, _ in jobs], timeout=3 * 3600)
+        logs = sim.run_all([(folder, text) for folder, text, _ in jobs], timeout=3 * 3600, files=files)
 
         levels, codes = [], []
         for (_, _, chunk), log in zip(jobs, logs):

@@ -348,3 +348,17 @@ of residue at tt (code 6, offset after trim -1.94 mV, history 0.20 mV, transfer 
 slower detector itself is the next suspect. The doubled threshold inverters draw most of the added
 current. The power bench was not run. B minus A still has 1.3 mV of sigma, because the pairs are not
 shared.
+
+The convert bench in a checkout whose path holds capitals
+---------------------------------------------------------
+On a clean clone under a path with capital letters the convert bench gave no code. ngspice lowercases
+the path in ``d_cosim``'s ``sim_args``, so Icarus could not open the compiled logic ("Unable to open
+input file"); the co-simulator then reported 0 inputs and 0 outputs and the logic never ran, and in
+one of the four processes at ss_cold ngspice slept for over an hour with 2 s of CPU until its
+time-out. A short deck reproduced both: the warning of mismatched port counts in one run, and a
+sleeping process with no warning in another. Fix: ``onez/cosim.py`` copies the compiled logic into
+each run folder as ``onez_seq.vvp`` and the deck names it relative to that folder, which is ngspice's
+working folder; ``onez/sim.py`` reads ngspice's output as it is printed and stops a run at once on
+Icarus's "Unable to open input file" or on mismatched co-simulator port counts.
+``tests/test_cosim.py`` runs a short co-simulated deck from a folder whose path holds capitals, and
+checks that the old absolute path stops within a minute.

@@ -2,8 +2,10 @@
 
 import os
 import re
+import shutil
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -87,31 +89,65 @@ def deck(site, title, body, extra_files=()):
     return title + "\n" + text + "\n.end\n"
 
 
-def run(folder, text, timeout):
+# ngspice's d_cosim prints the first when the co-simulator has other port counts than the instance,
+# and Icarus the second when it cannot open its file; the logic then never runs (and ngspice has
+# been seen to sleep with the co-simulator unopened and no count printed), so the run stops at once
+COSIM_FAILURE = re.compile(r"mismatched XSPICE/co-simulator (input|output) counts: \d+/\d+"
+                            r"|: Unable to open input file")
+
+
+def run(folder, text, timeout, files=()):
+    """Run one deck in folder, with (source, name) files copied beside it first."""
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(spiceinit())
     with open(os.path.join(folder, "run.sp"), "w") as handle:
         handle.write(text)
+    for source, name in files:
+        shutil.copyfile(source, os.path.join(folder, name))
+    # line-buffered, so that a co-simulator failure is seen when it is printed
+    process = subprocess.Popen(["stdbuf", "-oL", "-eL", "ngspice", "-b", "run.sp"], cwd=folder,
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    expired = threading.Event()
+
+    def expire():
+        expired.set()
+        process.kill()
+
+    timer = threading.Timer(timeout, expire)
+    timer.start()
+    lines, cosim_failure = [], []
     try:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
-                                text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{folder}: ngspice ran past {timeout} s") from error
-    log = result.stdout + result.stderr
+        for line in process.stdout:
+            lines.append(line)
+            if COSIM_FAILURE.search(line):
+                cosim_failure.append(line.strip())
+                process.kill()
+                break
+        lines.append(process.stdout.read())
+        process.wait()
+    finally:
+        timer.cancel()
+        process.stdout.close()
+    log = "".join(lines)
     with open(os.path.join(folder, "run.log"), "w") as handle:
         handle.write(log)
+    if cosim_failure:
+        raise SimulationError(f"{folder}: the co-simulated logic did not load or has other port counts than "
+                              f"its instance ({cosim_failure[0]}), so it never ran; the run was stopped")
+    if expired.is_set():
+        raise SimulationError(f"{folder}: ngspice ran past {timeout} s")
     failures = [line for line in log.splitlines()
                 if re.search(r"\berror\b|timestep too small", line, re.I)]
-    if result.returncode != 0 or failures:
-        raise SimulationError(f"{folder}: ngspice failed: " + "; ".join(failures[:5] or [f"exit {result.returncode}"]))
+    if process.returncode != 0 or failures:
+        raise SimulationError(f"{folder}: ngspice failed: " + "; ".join(failures[:5] or [f"exit {process.returncode}"]))
     return log
 
 
-def run_all(jobs, timeout):
+def run_all(jobs, timeout, files=()):
     """Run (folder, deck) pairs, at most MAX_PROCESSES ngspice processes at a time; every one must pass."""
     with ThreadPoolExecutor(max_workers=MAX_PROCESSES) as pool:
-        futures = [pool.submit(run, folder, text, timeout) for folder, text in jobs]
+        futures = [pool.submit(run, folder, text, timeout, files) for folder, text in jobs]
         return [future.result() for future in futures]
 
 

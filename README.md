@@ -418,7 +418,7 @@ passes DRC and LVS and fails the on-resistance row at ss_cold (114 ohm).
 | `offset_mc` | deck | offset_sigma, offset_b_sigma, offset_difference_sigma (printed) | at 0.5 V and code 8, B's residue after A and A's after B, 20 fixed-seed mismatch samples | 21.4 min (before the change to 166 ns a sample) |
 | `mdac_ratio` | deck | mdac_ratio | C1/C2 of `onez_mdac` through its own switches: with `vx` floating, C1's bottom plate steps from vcm to vrefp and back, then the output steps by 0.25 V from a source, and the two `vx` steps give the ratio | 2 s |
 | `noise` | deck | noise (stretch) | `.noise` of the detector at its trip point, referred to its input | 3 s |
-| `convert` | command (`benches/convert.py`) | convert, convert_typical, convert_ends | trim from the stage offsets at codes 0 and 15, interpolated, then 16 levels from 0.26 to 0.74 V as four processes of four back-to-back conversions, each level after one whose ideal h9 state lies far from it (printed), with `onez_seq` in Icarus through `d_cosim`; a register clocked by the fall of `sync` moves `vin` to the next level through the 5 kohm source with a 2 ns edge | 91 min at ss_cold (all three cells extracted, c44db9e) |
+| `convert` | command (`benches/convert.py`) | convert, convert_typical, convert_ends | trim from the stage offsets at codes 0 and 15, interpolated, then 16 levels from 0.26 to 0.74 V as four processes of four back-to-back conversions, each level after one whose ideal h9 state lies far from it (printed), with `onez_seq` in Icarus through `d_cosim` (the compiled logic copied into each run folder under a lower-case name, because ngspice lowercases `sim_args`; a run stops at once if the co-simulator does not load); a register clocked by the fall of `sync` moves `vin` to the next level through the 5 kohm source with a 2 ns edge | 91 min at ss_cold (all three cells extracted, c44db9e) |
 | `timing` | deck (`benches/blocks/tgen_timing.sp`) | sync_after_sample | the timing generator alone, with one early h9 that trips and one that times out | 85 s |
 | `zcd_loop` | deck | stability | loop gain of the detector's threshold inverter around its feedback resistor (voltage and current injection) | 2 s |
 | `logic` | command (`benches/logic/onez_logic_tb.sv`, no corners) | logic_bench | `onez_adc_model` with the ideal parameter file, every code against a reference conversion, and the timing of `valid` and `sync` (see below) | 0.09 s |
