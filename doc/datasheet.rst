@@ -146,7 +146,8 @@ Power by block
 --------------
 
 Over the first conversion after reset at tt (1.2 V, 27 C, 0.4 V input, trim code 8), extracted core,
-from the power bench at 55af17a (``signoff sim signoff/onez.toml power --corner tt``). Each block
+from the power bench at 55af17a (``signoff sim signoff/onez.toml power --corner tt``; the CI run of
+75a40c5 gave the same figures). Each block
 takes its supply through an ammeter of its own (``scripts/split_supplies.py`` writes the hierarchy
 with a supply net per block); both MDACs share each of their blocks' ammeters.
 

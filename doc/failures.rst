@@ -361,4 +361,6 @@ each run folder as ``onez_seq.vvp`` and the deck names it relative to that folde
 working folder; ``onez/sim.py`` reads ngspice's output as it is printed and stops a run at once on
 Icarus's "Unable to open input file" or on mismatched co-simulator port counts.
 ``tests/test_cosim.py`` runs a short co-simulated deck from a folder whose path holds capitals, and
-checks that the old absolute path stops within a minute.
+checks that the old absolute path stops within a minute. A clean-clone CI run of e016420, before the
+fix, under a folder with capitals, again gave no code at tt; that of 75a40c5, after it, under another
+such folder, converted at every corner.

@@ -486,7 +486,10 @@ CI run in which every bench shares the cores. The whole CI run of c44db9e on a c
 minutes on 8 cores and 421 CPU minutes (`/usr/bin/time`; 476 at 139769f), and that of ca32502, with
 the model, agreement and flow benches and the model's fault, 82 minutes and 515 CPU minutes (with
 about 26 CPU minutes of other simulations beside it), over the aim of 200 CPU minutes, which
-`signoff/pending` lists.
+`signoff/pending` lists. That of 75a40c5, with the power split by block, took 93 minutes and 507 CPU
+minutes, with other simulations of about eight cores' load beside it for most of the run; it ended
+SIGNOFF OPEN for onez with every failure on the pending list, and SIGNOFF PASS for the three cell
+configurations.
 
 The planted fault `tests/cases/c2_size.patch` leaves one of the four C2 units out of the
 common-centroid plan, in the layout script and the schematic alike, so that LVS still matches and C2
@@ -542,8 +545,7 @@ At b7a6c28, `signoff sim signoff/onez.toml logic` printed `failures = 0` over 13
 release. Their CPU times in the Benches table are from `/usr/bin/time` on `vvp` alone. The planted
 fault `tests/cases/logic_b_weight.patch` gives B's decisions 2 to 8 half their weight in the
 accumulator. Applied to a copy and built with `make -B logic`, it gave 100 failures over 1354
-checks. The `faults` check of `signoff run` has not been run on it, because its clean run simulates
-every bench of the configuration.
+checks. The `faults` check of the CI run of ca32502 caught it, as it caught the C2 fault.
 
 ### Logic flow
 
