@@ -66,6 +66,7 @@ def main():
         site = sim.corner()
         values, tables, summary = modelblocks.parameters(site, code=CODE)
         values["a.noise"] = values["b.noise"] = 0.0
+        values["a.held_noise"] = values["b.held_noise"] = 0.0
         for name, value in summary.items():
             print(f"parameter {name} {value:.6g}")
         params = os.path.join(site["folder"], "params.txt")

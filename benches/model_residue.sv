@@ -14,8 +14,8 @@ module model_residue;
   real vin;
   integer decision;
 
-  onez_mdac_model #(.NAME("a")) mdac_a (.vin(vin_a), .rst(rst_a), .xf(xf_a), .hi(hi), .lo(lo), .sample(sample_a), .vout(vout_a));
-  onez_mdac_model #(.NAME("b")) mdac_b (.vin(vin_b), .rst(rst_b), .xf(xf_b), .hi(hi), .lo(lo), .sample(sample_b), .vout(vout_b));
+  onez_mdac_model #(.NAME("a")) mdac_a (.vin(vin_a), .rst(rst_a), .store(1'b0), .xf(xf_a), .hi(hi), .lo(lo), .sample(sample_a), .vout(vout_a));
+  onez_mdac_model #(.NAME("b")) mdac_b (.vin(vin_b), .rst(rst_b), .store(1'b0), .xf(xf_b), .hi(hi), .lo(lo), .sample(sample_b), .vout(vout_b));
 
   // each row is one transfer: the mdac, its sampled input and its decision (-1, 0 or 1)
   initial begin

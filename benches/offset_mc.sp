@@ -5,17 +5,18 @@ onez stage offsets of MDAC A and MDAC B at mid input, trim code 8
 .param code=8 thp_shift=0 thn_shift=0
 .include $ROOT/benches/core_fixture.sp
 
-* a samples 0.5 V at dc, forms its residue in h1 from 5 ns, b transfers in h2 from 55 ns and a
-* in h3 from 105 ns; b's offset follows a transfer of a and a's follows one of b. p0 rises at the
-* next rising edge, as the logic drives it: rising at 105.3 ns, inside h3, moved a's offset by 3.3 mV
-* and b's by 6.4 mV.
+* conversion timing from a reset-like dc state: the half-period from 5 ns is an early h9 after
+* which b stores its offset, a stores in the h0 from 55 ns and samples 0.5 V, forms its residue in
+* h1 from 105 ns, b transfers in h2 from 155 ns and a in h3 from 205 ns. b's offset follows a
+* transfer of a and a's follows one of b. p0 and p9 follow their edges by a flip-flop's delay, as
+* the logic drives them; p0 rising inside h3 once moved a's offset by 3.3 mV and b's by 6.4 mV.
 vvin vin_s 0 0.5
-vp0 p0_s 0 pwl(0 {vdd} 55.3n {vdd} 55.4n 0 155.3n 0 155.4n {vdd})
+vp0 p0_s 0 pwl(0 {vdd} 155.3n {vdd} 155.4n 0 255.3n 0 255.4n {vdd})
 xp0 p0 p0_s vdd_s 0 sg13g2_buf_2
+vp9 p9_s 0 pwl(0 {vdd} 105.3n {vdd} 105.4n 0)
+xp9 p9 p9_s vdd_s 0 sg13g2_buf_2
 * measurement reference only
 ehalf half 0 vdd 0 0.5
-* no early h9 here
-vp9 p9 0 0
 xcore clk p0 p9 vin vrefp vcm vcmx vrefn vthp vthn vzc vpre_hi vpre_lo ibias t3 t2 t1 t0 hia loa hib lob sync
 + vdd 0 onez_core
 
@@ -26,12 +27,12 @@ xcore clk p0 p9 vin vrefp vcm vcmx vrefn vthp vthn vzc vpre_hi vpre_lo ibias t3 
 .control
 set num_threads=1
 save v(xcore.outa) v(xcore.outb) v(xcore.rsta) v(xcore.rstb) v(hia) v(loa) v(hib) v(lob) v(vdd) v(half)
-tran 100p 166n 0 100p
+tran 100p 266n 0 100p
 
 * each output is read when the next mdac's summing-node switch fixes its sample
-meas tran sampled_b when v(xcore.rstb)=v(half) fall=1 from=55n to=65n
-meas tran sampled_a when v(xcore.rsta)=v(half) fall=1 from=105n to=115n
-meas tran sampled_next when v(xcore.rstb)=v(half) fall=1 from=155n to=165n
+meas tran sampled_b when v(xcore.rstb)=v(half) fall=1 from=155n to=165n
+meas tran sampled_a when v(xcore.rsta)=v(half) fall=1 from=205n to=215n
+meas tran sampled_next when v(xcore.rstb)=v(half) fall=1 from=255n to=265n
 meas tran supply find v(vdd) at=sampled_next
 meas tran vin_b find v(xcore.outa) at=sampled_b
 meas tran vout_b find v(xcore.outb) at=sampled_a

@@ -5,6 +5,7 @@ module onez_mdac_model #(
 ) (
     input  real  vin,
     input  logic rst,
+    input  logic store,
     input  logic xf,
     input  logic hi,
     input  logic lo,
@@ -14,7 +15,7 @@ module onez_mdac_model #(
 
   import onez_model_params::*;
 
-  real ratio, offset, memory, noise;
+  real ratio, offset, memory, noise, held_noise, held;
   real vrefp, vcm, vrefn;
   real levels[$], overshoots[$];
 
@@ -23,6 +24,8 @@ module onez_mdac_model #(
     offset = value({NAME, ".offset"});
     memory = value({NAME, ".memory"});
     noise = value({NAME, ".noise"});
+    held_noise = value({NAME, ".held_noise"});
+    held = 0.0;
     vrefp = value("vrefp");
     vcm = value("vcm");
     vrefn = value("vrefn");
@@ -47,12 +50,15 @@ module onez_mdac_model #(
   // the sample is fixed when the summing node opens
   always @(negedge rst) sample = vin + memory * (vout - vin);
 
+  // the detector's noise at the end of a store stays in every residue until the next store
+  always @(negedge store) held = held_noise * normal();
+
   // the residue is formed when the transfer ends. The overshoot depends on the output that it
   // ends at, so the equation is solved by fixed-point steps; the table's slope is far below 1.
   always @(negedge xf) begin
     real vr, linear;
     vr = hi ? vrefp : lo ? vcm : vrefn;
-    linear = sample * (1 + ratio) - vr * ratio + offset + noise * normal();
+    linear = sample * (1 + ratio) - vr * ratio + offset + held + noise * normal();
     vout = linear;
     repeat (3) vout = linear + overshoot(vout);
   end

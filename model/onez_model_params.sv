@@ -3,7 +3,7 @@
 package onez_model_params;
 
   // names of the parameter file
-  string stage_scalars[$] = '{"ratio", "offset", "memory", "noise", "hi_offset", "lo_offset"};
+  string stage_scalars[$] = '{"ratio", "offset", "memory", "noise", "held_noise", "hi_offset", "lo_offset"};
   string global_scalars[$] = '{"vthp", "vthn", "vrefp", "vcm", "vrefn", "seed"};
   string tables[$] = '{"overshoot"};
   string stages[$] = '{"a", "b"};

@@ -11,7 +11,9 @@ module onez_timing_model (
     output wire  stbb,
     output wire  xfb,
     output wire  ext,
-    output wire  sync
+    output wire  sync,
+    output wire  sta,
+    output wire  stb
 );
 
   // delays of onez_tgen at tt (ns)
@@ -65,5 +67,9 @@ module onez_timing_model (
   // b's ext switch drives vin onto outb from the early h9 until a's sampling switches open in h1
   assign ext = (b && p && p0) || l9dd;
   assign sync = ext;
+
+  // detector stores: a in h0, b after the tenth decision until the edge
+  assign sta = clk && p9;
+  assign stb = l9d && !ck;
 
 endmodule

@@ -90,7 +90,7 @@ def closed_loop(site):
     """Output errors of both MDACs at mid input at the fit codes (b after a, a after b), and A's
     errors at MEMORY_TARGET after a far and a near previous output."""
     jobs = [([("full", 0.5)], code, 0.0, 0.0) for code in FIT_CODES]
-    fit = stagebench.runs(site, "fit", jobs, first_h0=stagebench.DC_H0_NS)
+    fit = stagebench.runs(site, "fit", jobs)
     memory_jobs = [([("lever", start), ("single", MEMORY_TARGET)], MEMORY_CODE, 0.0, 0.0) for start in MEMORY_STARTS]
     found = stagebench.runs(site, "memory", memory_jobs)
 

@@ -6,11 +6,10 @@ from onez import measure, sim
 
 FIXTURE = os.path.join(sim.ROOT, "benches", "core_fixture.sp")
 HALF_NS = 50.0
-# a transfers what it tracked at dc from the first falling edge at 5 ns, and the first h0 follows.
-# That first transfer read 8 mV low at tt (the operating point is no conversion state), so its
-# residue is never judged; the trim runs, which judge no a1 residue, start from it to save 100 ns.
+# a transfers what it tracked at dc from the first falling edge at 5 ns as an early h9, which b's
+# store follows, and the first h0 follows. That first transfer is no conversion state, so its
+# residue is never judged.
 FIRST_H0_NS = 55.0
-DC_H0_NS = -45.0
 # vin moves this long after the falling edge that starts h1, once a's sample is fixed
 VIN_MOVE_NS = 10.0
 # p0 and p9 follow their clock edge by a flip-flop's delay, as the logic drives them
@@ -60,7 +59,9 @@ def stimulus(vdd, units, first_h0=FIRST_H0_NS):
     starts, _ = schedule(units, first_h0)
     vin = [f"0 {units[0][1]}"]
     p0 = [f"0 {vdd}"]
-    p9 = ["0 0"]
+    # p9 is high from dc until the first h1, as after reset: the half-period before the first h0
+    # is an early h9 in which b stores its offset, and a stores in the first h0
+    highs = [(0.0, starts[0] + HALF_NS)]
     for index, ((kind, level), start) in enumerate(zip(units, starts)):
         h1 = start + HALF_NS
         if index + 1 < len(units):
@@ -70,8 +71,18 @@ def stimulus(vdd, units, first_h0=FIRST_H0_NS):
             for edge, before, after in ((start + 2 * HALF_NS, vdd, 0), (start + 4 * HALF_NS, 0, vdd)):
                 p0 += [f"{ns(edge + PIN_DELAY_NS)} {before}", f"{ns(edge + PIN_DELAY_NS + 0.1)} {after}"]
         if kind == "lever":
-            for edge, before, after in ((h1, 0, vdd), (h1 + 2 * HALF_NS, vdd, 0)):
-                p9 += [f"{ns(edge + PIN_DELAY_NS)} {before}", f"{ns(edge + PIN_DELAY_NS + 0.1)} {after}"]
+            highs.append((h1, h1 + 2 * HALF_NS))
+    p9 = [f"0 {vdd}"]
+    merged = [list(highs[0])]
+    for rise, fall in highs[1:]:
+        if rise <= merged[-1][1]:
+            merged[-1][1] = max(merged[-1][1], fall)
+        else:
+            merged.append([rise, fall])
+    for index, (rise, fall) in enumerate(merged):
+        if index > 0:
+            p9 += [f"{ns(rise + PIN_DELAY_NS)} 0", f"{ns(rise + PIN_DELAY_NS + 0.1)} {vdd}"]
+        p9 += [f"{ns(fall + PIN_DELAY_NS)} {vdd}", f"{ns(fall + PIN_DELAY_NS + 0.1)} 0"]
     return vin, p0, p9
 
 
@@ -187,7 +198,7 @@ def trim_search(site, level=0.5, codes=(0, 8, 15), max_step_ps=MAX_STEP_PS):
     codes, run side by side, and the code nearest its zero crossing; one round of len(codes) runs."""
     offsets = {}
     jobs = [([("full", level)], code, 0.0, 0.0) for code in codes]
-    for (_, code, _, _), found in runs(site, "trim", jobs, max_step_ps=max_step_ps, first_h0=DC_H0_NS):
+    for (_, code, _, _), found in runs(site, "trim", jobs, max_step_ps=max_step_ps):
         offsets[code] = measure.stage_offset_mv(errors(found["b2"] + found["a3"]))
     return measure.estimated_trim(offsets), offsets
 

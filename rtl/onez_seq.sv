@@ -57,7 +57,7 @@ module onez_seq (
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       decision_b <= '0;
-      p9 <= 1'b0;
+      p9 <= 1'b1;
       dout <= '0;
       valid <= 1'b0;
     end else begin

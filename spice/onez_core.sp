@@ -5,8 +5,8 @@ xa outb vin outa vxa vcmxw vrefpw vcmw vrefnw vpre_hi vpre_lo vthp vthn iba ena 
 + trka rsta vss stba prea refa hia loa vdd vss onez_stage
 xb outa vin outb vxb vcmxw vrefpw vcmw vrefnw vpre_hi vpre_lo vthp vthn ibb enb enbb t0 t1 t2 t3
 + trkb rstb xsb stbb preb refb hib lob vdd vss onez_stage
-xzcd vxa vxb vzc sel arm xfa xfb ibias iba ibb ena enab enb enbb trip vdd vss onez_zcd
-xtgen clk p0 p9 trip rsta trka rstb trkb xsb stba stbb prea preb refa refb xfa xfb sel arm sync vdd vss onez_tgen
+xzcd vxa vxb vzc vcmw sel sta stb arm xfa xfb ibias iba ibb ena enab enb enbb trip vdd vss onez_zcd
+xtgen clk p0 p9 trip rsta trka rstb trkb xsb stba stbb prea preb refa refb xfa xfb sel arm sync sta stb vdd vss onez_tgen
 
 * reference wires shared by both mdacs
 xrwp vrefp vrefpw Rparasitic r=5

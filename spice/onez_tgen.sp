@@ -16,7 +16,7 @@ xsq n2 n1 vdd vss sg13g2_inv_1
 xout out n2 vdd vss sg13g2_inv_1
 .ends onez_tgen_late
 
-.subckt onez_tgen clk p0 p9 trip rsta trka rstb trkb xsb stba stbb prea preb refa refb xfa xfb sel arm sync vdd vss
+.subckt onez_tgen clk p0 p9 trip rsta trka rstb trkb xsb stba stbb prea preb refa refb xfa xfb sel arm sync sta stb vdd vss
 * clock and taps
 xc0 c clk vdd vss sg13g2_buf_2
 
@@ -90,8 +90,20 @@ xxsb xsb trka p0 l9dd vdd vss sg13g2_a21o_1
 * sync falls with a's sampling switches, after its summing-node switch has fixed the sample
 xsync sync xsb vdd vss sg13g2_buf_1
 
-* detector select and arm
-xsel sel c vdd vss sg13g2_buf_2
+* detector stores: a in h0, b in the early h9 once a has tripped and b has taken the tenth decision.
+* in reset the logic holds p0 and p9 high, so every clock period is an h9 and an h0 and both pairs
+* store, b whether or not a's transfer tripped. b's store waits for ck, which after an early h9 stays
+* high into h1 while p9 and l9d fall, so no store or select glitch follows the edge.
+xsbo sbo trip p0 l9d vdd vss sg13g2_o21ai_1
+xstb stb sbo ck vdd vss sg13g2_nor2_1
+xcd cd c vdd vss sg13g2_dlygate4sd1_1
+xsta sta cd p9 vdd vss sg13g2_and2_1
+
+* detector select: b while clk is high, except in h0, and during b's store. the select moves a
+* delay cell after the clock, so that b's store has ended when it leaves b
+xp9n p9n p9 vdd vss sg13g2_inv_1
+xselm selm stb p9n cd vdd vss sg13g2_mux2_1
+xsel sel selm vdd vss sg13g2_buf_2
 xarm arm p e vdd vss sg13g2_xor2_1
 
 .ends onez_tgen

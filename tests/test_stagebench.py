@@ -50,6 +50,21 @@ class Stimulus(unittest.TestCase):
         self.assertEqual(level_at(self.p9, 290), 1.2)
         self.assertEqual(level_at(self.p9, 310), 0)
 
+    def test_p9_is_high_from_dc_until_the_first_h1(self):
+        # the half-period before the first h0 acts as an early h9, in which b stores
+        vin, p0, p9 = stagebench.stimulus(1.2, UNITS)
+        p9 = points(" ".join(p9))
+        self.assertEqual(level_at(p9, 0), 1.2)
+        self.assertEqual(level_at(p9, 30), 1.2)
+        self.assertEqual(level_at(p9, 104), 1.2)
+        self.assertEqual(level_at(p9, 106), 0)
+        # a lever first keeps p9 high through its h1 and the next h0
+        _, _, p9 = stagebench.stimulus(1.2, [("lever", 0.74), ("single", 0.26)])
+        p9 = points(" ".join(p9))
+        self.assertEqual(level_at(p9, 150), 1.2)
+        self.assertEqual(level_at(p9, 204), 1.2)
+        self.assertEqual(level_at(p9, 206), 0)
+
     def test_vin_moves_once_the_sample_is_fixed(self):
         # 10 ns after the falling edge that starts h1
         self.assertEqual(level_at(self.vin, 14), 0.5)

@@ -11,7 +11,7 @@ xp9 p9 p9_s vdd 0 sg13g2_buf_2
 * second early h9, which the time-out ends
 vtrip trip_s 0 pwl(0 {vdd} 63n {vdd} 63.1n 0 75n 0 75.1n {vdd} 163n {vdd} 163.1n 0 180n 0 180.1n {vdd} 263n {vdd} 263.1n 0)
 xtrip trip trip_s vdd 0 sg13g2_buf_1
-xdut clk p0 p9 trip rsta trka rstb trkb xsb stba stbb prea preb refa refb xfa xfb sel arm sync vdd 0 onez_tgen
+xdut clk p0 p9 trip rsta trka rstb trkb xsb stba stbb prea preb refa refb xfa xfb sel arm sync sta stb vdd 0 onez_tgen
 * loads of the switch drivers and bootstraps they feed
 crsta rsta 0 20f
 ctrka trka 0 40f
@@ -87,6 +87,30 @@ let h9_track_ns = (t1 - h9_a_trk)*1e9
 let h9_sync_ns = (h9_sync - t9)*1e9
 let sync_after_sample_ns = (h1_sync - h1_rst)*1e9
 let sync_after_trk_ns = (h1_sync - h1_trk)*1e9
+* detector stores: b's after the tenth decision, a's in h0; b's hold opens before the select
+* leaves b, and a's before its summing node opens in h1; no store in the timed-out h9
+meas tran stb_start when v(stb)=half rise=1 from=61n
+meas tran stb_end when v(stb)=half fall=1 from=61n
+meas tran sel_to_b when v(sel)=half rise=1 from=61n to=109n
+meas tran sel_to_a when v(sel)=half fall=1 from=109n
+meas tran sta_start when v(sta)=half rise=1 from=109n
+meas tran sta_end when v(sta)=half fall=1 from=109n
+meas tran stb_timeout max v(stb) from=261n to=309n
+meas tran sel_h1 max v(sel) from=160n to=209n
+let stb_after_strobe_ns = (stb_start - h9_strobe_end)*1e9
+let stb_window_ns = (stb_end - stb_start)*1e9
+let stb_before_sel_ns = (sel_to_a - stb_end)*1e9
+let sta_window_ns = (sta_end - sta_start)*1e9
+let sta_before_sample_ns = (h1_rst - sta_end)*1e9
+let stb_timeout_ratio = stb_timeout/half
+let sel_h1_ratio = sel_h1/half
+echo "stb_after_strobe_ns = $&stb_after_strobe_ns"
+echo "stb_window_ns = $&stb_window_ns"
+echo "stb_before_sel_ns = $&stb_before_sel_ns"
+echo "sta_window_ns = $&sta_window_ns"
+echo "sta_before_sample_ns = $&sta_before_sample_ns"
+echo "stb_timeout_ratio = $&stb_timeout_ratio"
+echo "sel_h1_ratio = $&sel_h1_ratio"
 * b's window guard must stay low through every 50 ns high half; its timer node is printed against half
 meas tran held_max max v(xdut.held) from=5n
 meas tran held_timer_max max v(xdut.xdh.n1) from=5n
