@@ -23,6 +23,9 @@ xcore clk p0 p9 vin vrefp vcm vcmx vrefn vthp vthn vzc vpre_hi vpre_lo ibias t3 
 * help the operating point past floating capacitor nodes
 .nodeset v(xcore.vxa)=0.5 v(xcore.vxb)=0.5 v(xcore.outa)=0.5 v(xcore.outb)=0.5
 + v(xcore.xa.xmdac.n1)=0.5 v(xcore.xb.xmdac.n1)=0.5
+* the detector's holds start at zero correction, as after power-up; the stores of the first early
+* h9 and h0 move them from there
+.ic v(xcore.xzcd.ha)=0.5 v(xcore.xzcd.hb)=0.5
 .option method=trap reltol=1e-4 rshunt=1e10
 .control
 set num_threads=1

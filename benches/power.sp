@@ -40,6 +40,8 @@ vam_decoder vdd vdd_decoder 0
 * help the operating point past floating capacitor nodes
 .nodeset v(xadc.xcore.vxa)=0.5 v(xadc.xcore.vxb)=0.5 v(xadc.xcore.outa)=0.5 v(xadc.xcore.outb)=0.5
 + v(xadc.xcore.xa.xmdac.n1)=0.5 v(xadc.xcore.xb.xmdac.n1)=0.5
+* the detector's holds start at zero correction, as after power-up
+.ic v(xadc.xcore.xzcd.ha)=0.5 v(xadc.xcore.xzcd.hb)=0.5
 .option method=trap reltol=1e-4 rshunt=1e10
 .control
 set num_threads=1

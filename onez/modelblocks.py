@@ -76,14 +76,24 @@ def isrc_currents(site):
     return tables
 
 
+NOISE_FIGURES = {("a", "own"): "own_noise_uv", ("a", "held"): "held_noise_uv",
+                 ("b", "own"): "own_noise_b_uv", ("b", "held"): "held_noise_b_uv"}
+
+
 def detector_noise(site):
-    """Input-referred noise of the detector at its threshold in V rms (the noise row's deck)."""
+    """Input-referred noise of the detector in V rms for each pair (the noise row's deck): its own
+    noise at the trip point, and the part that a store samples and holds for a conversion."""
     folder = os.path.join(site["folder"], "noise")
     log = sim.run(folder, sim.deck(site, "onez model detector noise", body_without_title("benches/noise.sp")), 600)
+    printed = {}
     for line in log.splitlines():
-        if line.startswith("input_noise_uv ="):
-            return float(line.split("=")[1]) * 1e-6
-    raise sim.SimulationError("the noise deck printed no input_noise_uv")
+        name, equals, value = line.partition(" = ")
+        if equals and name in NOISE_FIGURES.values():
+            printed[name] = float(value) * 1e-6
+    missing = sorted(set(NOISE_FIGURES.values()) - set(printed))
+    if missing:
+        raise sim.SimulationError("the noise deck printed no " + ", ".join(missing))
+    return {key: printed[name] for key, name in NOISE_FIGURES.items()}
 
 
 def closed_loop(site):
@@ -138,7 +148,8 @@ def parameters(site, code=None):
         raise sim.SimulationError("SIGNOFF_TEMP is unset")
     ratio = share_c1 / share_c2
     sampling = (1 + ratio) * (BOLTZMANN * (float(temperature) + 273.15) / SAMPLING_F) ** 0.5
-    output_noise = ((noise_vx / share_c2) ** 2 + sampling ** 2) ** 0.5
+    output_noise = {mdac: ((noise_vx[(mdac, "own")] / share_c2) ** 2 + sampling ** 2) ** 0.5 for mdac in ("a", "b")}
+    held_noise = {mdac: noise_vx[(mdac, "held")] / share_c2 for mdac in ("a", "b")}
 
     values = {"vrefp": measure.REFERENCES[1], "vcm": measure.REFERENCES[0], "vrefn": measure.REFERENCES[-1],
               "vthp": levels.THRESHOLD_HIGH, "vthn": levels.THRESHOLD_LOW, "seed": 1}
@@ -147,15 +158,17 @@ def parameters(site, code=None):
         offset = fit[-1]
         values[f"{mdac}.ratio"] = ratio
         values[f"{mdac}.offset"] = offset
-        values[f"{mdac}.noise"] = output_noise
+        values[f"{mdac}.noise"] = output_noise[mdac]
+        values[f"{mdac}.held_noise"] = held_noise[mdac]
         values[f"{mdac}.memory"] = share if mdac == "a" else 0.0
         values[f"{mdac}.hi_offset"] = 0.0
         values[f"{mdac}.lo_offset"] = 0.0
         tables[f"{mdac}.overshoot"] = [(level, modelfit.evaluate(fit, current) - offset)
                                        for level, current in currents[code]]
     summary = {"trim_code": code, "ratio": ratio, "beta": share_c2,
-               "noise_detector_mv": 1e3 * noise_vx / share_c2, "noise_sampling_mv": 1e3 * sampling,
-               "noise_out_mv": 1e3 * output_noise, "memory": share,
+               "noise_detector_mv": 1e3 * noise_vx[("a", "own")] / share_c2, "noise_sampling_mv": 1e3 * sampling,
+               "noise_out_mv": 1e3 * output_noise["a"], "noise_held_mv": 1e3 * held_noise["a"],
+               "noise_out_b_mv": 1e3 * output_noise["b"], "noise_held_b_mv": 1e3 * held_noise["b"], "memory": share,
                "offset_a_mv": 1e3 * fits["a"][-1], "offset_b_mv": 1e3 * fits["b"][-1],
                "overshoot_a_mv": 1e3 * (modelfit.evaluate(fits["a"], mid[code]) - fits["a"][-1]),
                "overshoot_b_mv": 1e3 * (modelfit.evaluate(fits["b"], mid[code]) - fits["b"][-1])}

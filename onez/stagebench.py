@@ -23,7 +23,10 @@ MAX_STEP_PS = 100
 # c1 bottom plate float
 NODESET = ("* help the operating point past floating capacitor nodes\n"
            ".nodeset v({0}.vxa)=0.5 v({0}.vxb)=0.5 v({0}.outa)=0.5 v({0}.outb)=0.5 "
-           "v({0}.xa.xmdac.n1)=0.5 v({0}.xb.xmdac.n1)=0.5")
+           "v({0}.xa.xmdac.n1)=0.5 v({0}.xb.xmdac.n1)=0.5\n"
+           "* the detector's holds start at zero correction, as after power-up; the stores of the\n"
+           "* first early h9 and h0 move them from there\n"
+           ".ic v({0}.xzcd.ha)=0.5 v({0}.xzcd.hb)=0.5")
 # rshunt (10 gohm from every node) lets the operating point converge at ss_cold, where it ran into
 # nan without it; on a 1 pF node it is a 10 ms time constant
 OPTIONS = ".option method=trap reltol=1e-4 rshunt=1e10"

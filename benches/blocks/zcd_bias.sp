@@ -1,21 +1,28 @@
 onez_zcd bias outputs against pin voltage
+.option rshunt=1e10
 
 vdd vdd 0 {vdd}
 vss vss 0 0
 vbias vb 0 {vdd}
 ibias vb ibias 10u
 vzc vzc 0 0.475
+vcm vcm 0 0.5
 vpin pin 0 0.6
 visa pin ibsa 0
 visb pin ibsb 0
 vsel sel 0 0
+vsta sta 0 0
+vstb stb 0 0
 varm arm 0 0
 vxfa xfa 0 0
 vxfb xfb 0 0
 vxa vxa 0 0.44
 vxb vxb 0 0.5
 
-xzcd vxa vxb vzc sel arm xfa xfb ibias ibsa ibsb ena enab enb enbb trip vdd vss onez_zcd
+xzcd vxa vxb vzc vcm sel sta stb arm xfa xfb ibias ibsa ibsb ena enab enb enbb trip vdd vss onez_zcd
+* holds at vcm, so that no node floats at the operating point
+rholda vcm xzcd.ha 1
+rholdb vcm xzcd.hb 1
 
 .control
 set num_threads=1
