@@ -362,3 +362,21 @@ working folder; ``onez/sim.py`` reads ngspice's output as it is printed and stop
 Icarus's "Unable to open input file" or on mismatched co-simulator port counts.
 ``tests/test_cosim.py`` runs a short co-simulated deck from a folder whose path holds capitals, and
 checks that the old absolute path stops within a minute.
+
+Stored-offset detector, first cut in the core
+---------------------------------------------
+The detector whose pairs each store their own offset (A in h0, B in the early h9 after the tenth
+decision, both in reset) met its block budgets on the schematic: stored offset sigma 0.10 / 0.09 mV
+for A / B, delay 1.32 / 1.48 / 1.46 ns and combined noise 285 / 247 / 354 uV at tt / ss_cold /
+ff_hot, 164.9 uA at its trip point at tt. In the whole core on the schematic (main configuration
+without its drawn cells) the stores work: offset_mc gave 0.65 mV for A, 0.75 mV for B and 0.70 mV
+for B minus A over the 20 seeds at tt, and the model gave 51.75 dB at ff_hot (trim code 3). Three
+figures fail. A's residue is 1.29 / 1.63 / 2.19 mV at tt / ss_cold / ff_hot (B 0.30 / 0.73 /
+2.10 mV), because the short transfers (3.4 to 4.5 ns) read 1 to 2 mV lower than the long ones: the
+preamp has no bound on its swing, so the delay depends on how long the ramp sat below the
+threshold. The power bench gave the detector 167.0 uW over a conversion at tt against 127.6 uW for
+the present cell, and the ADC 497.4 uW against 480. The ff_hot trim code is 3, at the end of its
+range. With the faster detector the longest transfer fell to 13.1 ns at ss_cold and the history to
+0.14 mV. An early first cut of the benches started the holds from the operating point, where one
+of them settled on a false equilibrium near 0 V and then slewed for the whole first window; the
+benches now start both holds at zero correction.
