@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import math
 import os
 import sys
 
@@ -111,14 +112,21 @@ class Canvas:
 
 
 class Lanes:
-    """Horizontal Metal2 lanes, one a net, reached by Metal3 risers."""
+    """Horizontal Metal2 lanes, one a net, reached by Metal3 risers. A tuple gives nets that share a
+    lane in separate stretches."""
 
-    def __init__(self, canvas, nets, top, width=WIRE):
+    def __init__(self, canvas, nets, top, width=WIRE, risers=None):
         self.canvas = canvas
         self.width = width
-        self.y = {net: top - index * LANE_PITCH for index, net in enumerate(nets) if net is not None}
+        self.y = {}
+        for index, entry in enumerate(nets):
+            for net in entry if isinstance(entry, tuple) else (entry,):
+                if net is not None:
+                    self.y[net] = top - index * LANE_PITCH
+        self.top = top
+        self.bottom = top - (len(nets) - 1) * LANE_PITCH
         self.span = {net: [] for net in self.y}
-        self.risers = []
+        self.risers = [] if risers is None else risers
 
     def rise(self, net, x, y, bottom="Metal1"):
         """Riser from a pad at (x, y) on the bottom metal to the lane of net."""
@@ -132,54 +140,127 @@ class Lanes:
         self.span[net].append(x)
         self.risers.append((x, min(y, self.y[net]), max(y, self.y[net]), net))
 
+    def free(self, net, x, y):
+        """Whether a riser from (x, y) to the lane of net would keep clear of every other riser."""
+        low, high = sorted((y, self.y[net]))
+        return all((other == net and x == x1) or abs(x - x1) >= WIRE + 0.21 or high1 < low - 0.6 or high < low1 - 0.6
+                   for x1, low1, high1, other in self.risers)
+
+    def bridge(self, net, x, lower):
+        """Riser at x from the lane of net in another stack below up to this one's."""
+        self.rise(net, x, lower.y[net], bottom="Metal2")
+        lower.span[net].append(x)
+
     def draw(self):
         for net, xs in self.span.items():
             if xs:
                 self.canvas.hwire("Metal2", min(xs), max(xs), self.y[net], width=self.width)
-        risers = sorted(self.risers)
-        for index, (x0, low0, high0, net0) in enumerate(risers):
-            for x1, low1, high1, net1 in risers[index + 1:]:
-                if x1 - x0 >= WIRE + 0.21:
-                    break
-                assert high0 < low1 - 0.6 or high1 < low0 - 0.6, \
-                    "risers %s at %.3f and %s at %.3f collide" % (net0, x0, net1, x1)
+        check_risers(self.risers)
 
 
-def mos(canvas, kit, lanes, kind, x, y, w, l, ng, gate, even, odd):
-    """A PCell transistor with its gates strapped on top, even columns on a Metal1 bar below
-    and odd columns on a Metal2 strap across the middle, each riser beside the device."""
-    finger = w / ng
+def check_risers(risers):
+    risers = sorted(risers)
+    for index, (x0, low0, high0, net0) in enumerate(risers):
+        for x1, low1, high1, net1 in risers[index + 1:]:
+            if x1 - x0 >= WIRE + 0.21:
+                break
+            assert (net0 == net1 and x0 == x1) or high0 < low1 - 0.6 or high1 < low0 - 0.6, \
+                "risers %s at %.3f (%.2f to %.2f) and %s at %.3f (%.2f to %.2f) collide" % (
+                    net0, x0, low0, high0, net1, x1, low1, high1)
+
+
+def check_lanes(stacks):
+    """Lanes of different nets at one height must leave Metal2 space between their stretches."""
+    stretches = [(lanes.y[net], min(xs), max(xs), net, lanes.width)
+                 for lanes in stacks for net, xs in lanes.span.items() if xs]
+    for index, (y0, left0, right0, net0, width0) in enumerate(stretches):
+        for y1, left1, right1, net1, width1 in stretches[index + 1:]:
+            if net0 == net1 or abs(y0 - y1) >= (width0 + width1) / 2 + 0.21:
+                continue
+            assert right0 + WIRE / 2 + 0.21 < left1 - WIRE / 2 or right1 + WIRE / 2 + 0.21 < left0 - WIRE / 2, \
+                "lanes %s and %s overlap at %.3f" % (net0, net1, y0)
+
+
+def mos_shape(kit, kind, w, l, ng):
+    """The PCell of a transistor and the places that mos() draws to, relative to its origin. A finger
+    under 0.3 um comes as a dog bone, its contacts on wider active, and is measured from the PCell."""
     cell = kit.get(kind, w="%gu" % w, l="%gu" % l, ng=str(ng))
-    canvas.place(cell, x, y)
+    finger, pitch = w / ng, l + 0.38
+    shape = {"cell": cell, "columns": [0.15 + index * pitch for index in range(ng + 1)],
+             "gates": [(0.34 + index * pitch, 0.34 + index * pitch + l) for index in range(ng)],
+             "strap": 0.15, "strap_top": 0.35, "contact": 0.45, "riser": 1.05, "middle": finger / 2, "top": finger,
+             "right": ng * pitch + 0.3, "dog_bone": finger < 0.3}
+    if finger < 0.3:
+        boxes = {}
+        for polygon in cell.polygons:
+            boxes.setdefault((polygon.layer, polygon.datatype), []).append(polygon.bounding_box())
+        metal = boxes[LAYER["Metal1"]]
+        shape["columns"] = sorted({round((box[0][0] + box[1][0]) / 2, 3) for box in metal})
+        shape["gates"] = sorted((round(box[0][0], 3), round(box[1][0], 3)) for box in boxes[LAYER["GatPoly"]])
+        poly_top = max(box[1][1] for box in boxes[LAYER["GatPoly"]])
+        shape["middle"] = (min(box[0][1] for box in metal) + max(box[1][1] for box in metal)) / 2
+        shape["top"] = max(box[1][1] for box in boxes[LAYER["Activ"]])
+        shape["right"] = max(box[1][0] for box in boxes[LAYER["Activ"]])
+        # strap and contact above the top of the active, the contact clear of the odd column's Metal1
+        shape["strap"] = poly_top - 0.03 - shape["top"]
+        shape["strap_top"] = shape["strap"] + 0.2
+        shape["contact"] = max(poly_top + 0.27, shape["middle"] + 0.575) - shape["top"]
+        shape["riser"] = shape["contact"] + 0.6
+    shape["centre"] = (shape["gates"][0][0] + shape["gates"][-1][1]) / 2
+    return shape
+
+
+def mos(canvas, kit, lanes, kind, x, y, w, l, ng, gate, even, odd, dummy=False):
+    """A PCell transistor with its gates strapped on top, even columns on a Metal1 bar below
+    and odd columns on a Metal2 strap across the middle, each riser beside the device. A dummy has
+    every terminal on the bar; a terminal given as None gets no riser."""
+    shape = mos_shape(kit, kind, w, l, ng)
+    canvas.place(shape["cell"], x, y)
     pitch = l + 0.38
-    columns = [x + 0.15 + index * pitch for index in range(ng + 1)]
-    right = x + ng * pitch + 0.3
-    top = y + finger
+    if shape["dog_bone"]:
+        columns = [x + column for column in shape["columns"]]
+        gates = [(x + left, x + right) for left, right in shape["gates"]]
+    else:
+        columns = [x + 0.15 + index * pitch for index in range(ng + 1)]
+        gates = [(x + 0.34 + index * pitch, x + 0.34 + index * pitch + l) for index in range(ng)]
+    right = x + shape["right"]
+    top = y + shape["top"]
 
     # gate strap and contact
-    gates = [(x + 0.34 + index * pitch, x + 0.34 + index * pitch + l) for index in range(ng)]
     centre = (gates[0][0] + gates[-1][1]) / 2
-    canvas.rect("GatPoly", gates[0][0], top + 0.15, gates[-1][1], top + 0.35)
-    canvas.rect("GatPoly", centre - 0.18, top + 0.15, centre + 0.18, top + 0.45)
-    canvas.poly_contact(centre, top + 0.45)
-    canvas.vwire("Metal1", centre, top + 0.45, top + 1.05)
-    lanes.rise(gate, centre, top + 1.05)
+    strap = top + shape["strap"]
+    contact = top + shape["contact"]
+    canvas.rect("GatPoly", gates[0][0], strap, gates[-1][1], top + shape["strap_top"])
+    canvas.rect("GatPoly", centre - 0.18, strap, centre + 0.18, contact)
+    canvas.poly_contact(centre, contact)
+    bar = y - 0.7
+    if dummy:
+        canvas.hwire("Metal1", x - 0.7, centre, contact)
+        canvas.vwire("Metal1", x - 0.7, bar, contact)
+        for column in columns:
+            canvas.rect("Metal1", column - 0.08, bar, column + 0.08, y + 0.05)
+        canvas.hwire("Metal1", x - 0.7, columns[-1], bar)
+        return {"left": x - 0.7, "right": right + 0.7, "bar": bar, "top": top, "bottom": y}
+    canvas.vwire("Metal1", centre, contact, top + shape["riser"])
+    if gate is not None:
+        lanes.rise(gate, centre, top + shape["riser"])
 
     # even columns
-    bar = y - 0.7
     for column in columns[0::2]:
         canvas.rect("Metal1", column - 0.08, bar, column + 0.08, y + 0.05)
     canvas.hwire("Metal1", x - 0.7, columns[0::2][-1], bar)
-    lanes.rise(even, x - 0.7, bar)
+    if even is not None:
+        lanes.rise(even, x - 0.7, bar)
 
     # odd columns
-    middle = y + finger / 2
+    middle = y + shape["middle"]
     for column in columns[1::2]:
         canvas.box("Metal1", column, middle, 0.29, 0.39)
         canvas.box("Via1", column, middle, 0.19)
         canvas.box("Metal2", column, middle, WIRE)
     canvas.hwire("Metal2", columns[1], right + 0.7, middle)
-    lanes.rise(odd, right + 0.7, middle, bottom="Metal2")
+    if odd is not None:
+        lanes.rise(odd, right + 0.7, middle, bottom="Metal2")
     return {"left": x - 0.7, "right": right + 0.7, "bar": bar, "top": top, "bottom": y}
 
 
@@ -593,12 +674,57 @@ STDCELL_PINS = {
     "sg13g2_inv_1": [("A", 0.47, 1.685, "left"), ("Y", 0.97, 2.9, "right")],
     "sg13g2_inv_2": [("A", 0.445, 1.685, "left"), ("Y", 1.3, 1.685, "right")],
     "sg13g2_nand2_1": [("B", 0.475, 1.685, "left"), ("A", 1.435, 1.685, "right"), ("Y", 0.96, 2.9, "right")],
+    "sg13g2_nor2_1": [("A", 0.515, 1.685, "left"), ("B", 1.41, 1.685, "right"), ("Y", 1.41, 2.8, "right")],
     "sg13g2_nor2_2": [("A", 0.94, 1.685, "left"), ("B", 1.96, 1.685, "right"), ("Y", 1.935, 2.47, "right")],
     "sg13g2_nand3_1": [("C", 0.475, 1.7, "left"), ("B", 1.03, 1.7, "up"), ("A", 1.95, 1.7, "right"),
                        ("Y", 1.925, 2.95, "right")],
+    "sg13g2_or2_1": [("A", 1.1, 1.765, "left"), ("B", 0.96, 2.39, "left"), ("X", 1.975, 2.81, "right")],
+    "sg13g2_dlygate4sd3_1": [("A", 0.6, 1.745, "left"), ("X", 3.84, 2.62, "right")],
 }
 STDCELL_HEIGHT = 3.78
-ZCD_GATES = [  # instance, cell, pins; the cells on o4, t and n2 first
+ZCD_PORTS = ["vxa", "vxb", "vzc", "vcm", "sel", "sta", "stb", "arm", "xfa", "xfb", "ibias", "ibsa", "ibsb", "ena",
+             "enab", "enb", "enbb", "trip", "vdd", "vss"]
+
+# half B is drawn as the mirror image of half A; each half holds one input pair, its loads, its offset
+# store and its half of the second stage, under these names
+ZCD_SIDES = {
+    "a": {"vx": "vxa", "t": "ta", "r": "ra", "d1": "o1a", "d2": "o1b", "st": "sta", "h": "ha", "s2x": "s2a",
+          "selx": "sel"},
+    "b": {"vx": "vxb", "t": "tb", "r": "rb", "d1": "o1c", "d2": "o1d", "st": "stb", "h": "hb", "s2x": "s2b",
+          "selx": "selb"},
+}
+ZCD_STORE_NETS = ["na", "m", "q", "rv", "rvb", "stn", "sh", "shb", "std1", "std2", "std3"]
+
+# lane stacks from the top down; a name with ~ is a net of each half, the two halves sharing the lane
+# bias and supplies, with the bias row above them
+ZCD_TOP_LANES = ["ibias", "nb", "nx0", "nx1", "nx2", "nx3", "ibsa", "ibsb", "s3", "s4", "vss", "pb", "vdd", "vcm",
+                 "~vx"]
+# under the pairs: the preamplifier outputs, the second stage and the inverters. These nets stay short,
+# with empty lanes beside them, because their coupling to the next stage is multiplied by its gain, and
+# o3 lies farthest from x2 and o4, across whose inverters it sits. The second stage and the inverters
+# are drawn upside down, so that their gates face this stack.
+ZCD_INNER_LANES = ["o3", None, None, "x2", None, None, "d3", None, "~d1", None, None, "~d2", None, "o4"]
+# between the resistors and the switches; the hold node runs between quiet lanes
+ZCD_MIDDLE_LANES = ["~t", "~na", "s2", "~s2x", "~r", "vcm", "~h", "vss", "~m", "~q", "vzc", None, "~selx", "pb", "vdd"]
+# switch controls, between the switches and the gates
+ZCD_SWITCH_LANES = ["~st", None, None, "o4", None, None, "~selx", "~rv", "~rvb", "~stn", "~sh", "~shb"]
+# the gates' own inputs and outputs below them
+ZCD_GATE_LANES = ["t", None, "n2", None, "xfa", "xfb", "xfab", "xfbb", "arm", "armb", "ena", "enab", "enb",
+                  "enbb", "trip", "~std1", "~std2", "~std3", "vdd", "vss"]
+
+# the input pairs in common centroid, two-finger units that share their drain; the auxiliary and
+# second-stage pairs side by side, one two-finger device each, because the store cancels their offset
+# and a unit more adds a drain riser to the fast nets; a dummy finger at each end of every pair
+CENTROID_ORDER = ["dummy", 1, 2, 2, 1, "dummy"]
+SIDE_ORDER = ["dummy", 1, 2, "dummy"]
+# the mirror and its cascodes split into two 4 um fingers each, mirrored around the middle
+MIRROR_ORDER = ["dummy", 0, 1, 2, 3, 3, 2, 1, 0, "dummy"]
+MIRROR_DRAINS = ["nb", "ibsa", "ibsb", "pb"]
+# the cells on o4, t and n2 in the middle, sel and sta at the left where they arrive from half A
+ZCD_GATES = [  # instance, cell, pins
+    ("xsel", "sg13g2_inv_2", {"Y": "selb", "A": "sel"}),
+    ("xarm", "sg13g2_nor2_1", {"Y": "armb", "A": "arm", "B": "sta"}),
+    ("xia", "sg13g2_inv_1", {"Y": "xfab", "A": "xfa"}),
     ("xeab", "sg13g2_nand3_1", {"Y": "enab", "A": "xfa", "B": "o4", "C": "n2"}),
     ("xl1", "sg13g2_nand2_1", {"Y": "t", "A": "o4", "B": "n2"}),
     ("xebb", "sg13g2_nand3_1", {"Y": "enbb", "A": "xfb", "B": "o4", "C": "n2"}),
@@ -606,40 +732,26 @@ ZCD_GATES = [  # instance, cell, pins; the cells on o4, t and n2 first
     ("xl2", "sg13g2_nand2_1", {"Y": "n2", "A": "t", "B": "armb"}),
     ("xeb", "sg13g2_nor2_2", {"Y": "enb", "A": "xfbb", "B": "t"}),
     ("xtr", "sg13g2_inv_1", {"Y": "trip", "A": "n2"}),
-    ("xia", "sg13g2_inv_1", {"Y": "xfab", "A": "xfa"}),
     ("xib", "sg13g2_inv_1", {"Y": "xfbb", "A": "xfb"}),
-    ("xarm", "sg13g2_inv_1", {"Y": "armb", "A": "arm"}),
-    ("xsel", "sg13g2_inv_2", {"Y": "selb", "A": "sel"}),
 ]
-ZCD_PORTS = ["vxa", "vxb", "vzc", "sel", "arm", "xfa", "xfb", "ibias", "ibsa", "ibsb", "ena", "enab", "enb",
-             "enbb", "trip", "vdd", "vss"]
-# long lanes above the row: bias, supplies, inputs and the pair drains, each drain with an empty lane beside it
-ZCD_LANES = ["vdd", "vss", "ibias", "nb", "nx0", "nx1", "nx2", "nx3", "ibsa", "ibsb", "pb", "vxa", "vzc", "vxb",
-             "ta", "tb", None, "pa1", None, "pa2", None, "pb1", None, "pb2", None, "sel", "selb"]
-# short lanes between the row and the signal path below it, the preamp outputs nearest the steering and the
-# inverter nodes nearest their devices; the fast nets keep empty lanes beside them, because their coupling
-# to the next stage is multiplied by its gain, and vdd, vss, sel and selb join their long lanes past the
-# right end of the row
-ZCD_LOCAL_LANES = ["s2", "c1", "o1a", None, None, "o1b", None, "vdd", "vss", "sel", "selb", None, "d3", None,
-                   "o4", None, None, "o3", None, None, "x2"]
-# the latch and the gates' own inputs and outputs below the gates, which keeps the short lanes short
-ZCD_GATE_LANES = ["t", None, "n2", None, "xfa", "xfb", "xfab", "xfbb", "arm", "armb", "ena", "enab", "enb", "enbb",
-                  "trip"]
-ZCD_BRIDGES = ["vdd", "vss", "sel", "selb"]
-# each input pair sits in a well of its own, because the bodies are tied to the tails (ta and tb),
-# so the two pairs get a common centroid each: two-finger units in the order abba between dummies,
-# where each unit shares its drain between its fingers
-PAIR_ORDER = ["dummy", 1, 2, 2, 1, "dummy"]
-# the mirror and its cascodes split into two 4 um fingers each, mirrored around the middle
-MIRROR_ORDER = ["dummy", 0, 1, 2, 3, 3, 2, 1, 0, "dummy"]
-MIRROR_DRAINS = ["nb", "ibsa", "ibsb", "pb"]
-# resistors above the lanes, each end on a riser in the gap between two device groups (numbered from the
-# left edge), so that no riser splits a matched group
-ZCD_RESISTORS = [  # name, PCell, w, l, first and second terminal, their gaps, level
-    ("xrb", "rppd", 0.5, 38, "ibias", "nb", 0, 1, 0),
-    ("xrppa", "rppd", 0.5, 60, "pa1", "pa2", 2, 4, 0), ("xrppb", "rppd", 0.5, 60, "pb1", "pb2", 3, 5, 1),
+STORE_GATES = [  # instance, cell, pins by role
+    ("xdl1", "sg13g2_dlygate4sd3_1", {"A": "st", "X": "std1"}),
+    ("xdl2", "sg13g2_dlygate4sd3_1", {"A": "std1", "X": "std2"}),
+    ("xdl3", "sg13g2_dlygate4sd3_1", {"A": "std2", "X": "std3"}),
+    ("xor", "sg13g2_or2_1", {"A": "st", "B": "std1", "X": "rv"}),
+    ("xrvb", "sg13g2_inv_1", {"A": "rv", "Y": "rvb"}),
+    ("xstb", "sg13g2_inv_1", {"A": "st", "Y": "stn"}),
+    ("xshb", "sg13g2_nand2_1", {"A": "st", "B": "std3", "Y": "shb"}),
+    ("xsh", "sg13g2_inv_1", {"A": "shb", "Y": "sh"}),
 ]
-ZCD_CAP_X = 100.0
+# loads and the hold resistor, bent so that both ends lie on one side: l per leg, as the PCell takes it
+LOAD = ("rppd", 0.5, 19.635, 1)
+HOLD_RESISTOR = ("rhigh", 0.5, 29.435, 5)
+HOLD_CAP, LEAD_CAP, BIAS_CAP = 16.0, 2.4, 10.0
+# room between the second-stage wells for the inverters
+ZCD_CENTRE = 32.0
+# the second stage and the inverters turn about this height above the pairs' row
+ZCD_FLIP = 0.15
 
 
 def stdcells(prefix):
@@ -656,32 +768,123 @@ def stdcells(prefix):
     return cells
 
 
-def draw_gates(canvas, lanes, slots, y):
-    """Kit standard cells in a row, rails joined across the gaps where the pin risers run."""
-    library = stdcells("std")
+class Mirror:
+    """A canvas or a router seen through a mirror at x = axis."""
+
+    def __init__(self, target, axis):
+        self.target = target
+        self.axis = axis
+
+    def flip(self, x):
+        return 2 * self.axis - x
+
+    def rect(self, layer, x0, y0, x1, y1):
+        self.target.rect(layer, self.flip(x0), y0, self.flip(x1), y1)
+
+    def box(self, layer, x, y, width, height=None):
+        self.target.box(layer, self.flip(x), y, width, height)
+
+    def hwire(self, layer, x0, x1, y, width=WIRE):
+        self.target.hwire(layer, self.flip(x0), self.flip(x1), y, width)
+
+    def vwire(self, layer, x, y0, y1, width=WIRE):
+        self.target.vwire(layer, self.flip(x), y0, y1, width)
+
+    def via(self, x, y, bottom, top):
+        self.target.via(self.flip(x), y, bottom, top)
+
+    def poly_contact(self, x, y):
+        self.target.poly_contact(self.flip(x), y)
+
+    def place(self, cell, x, y, rotation=0, x_reflection=False):
+        self.target.place(cell, self.flip(x), y, rotation=math.pi - rotation, x_reflection=not x_reflection)
+
+    def rise(self, net, x, y, bottom="Metal1"):
+        self.target.rise(net, self.flip(x), y, bottom)
+
+    def bridge(self, net, x, lower):
+        self.target.bridge(net, self.flip(x), lower)
+
+    def free(self, net, x, y):
+        return self.target.free(net, self.flip(x), y)
+
+
+class Flip:
+    """A canvas or a router seen upside down about y = level."""
+
+    def __init__(self, target, level):
+        self.target = target
+        self.level = level
+
+    def flip(self, y):
+        return 2 * self.level - y
+
+    def rect(self, layer, x0, y0, x1, y1):
+        self.target.rect(layer, x0, self.flip(y0), x1, self.flip(y1))
+
+    def box(self, layer, x, y, width, height=None):
+        self.target.box(layer, x, self.flip(y), width, height)
+
+    def hwire(self, layer, x0, x1, y, width=WIRE):
+        self.target.hwire(layer, x0, x1, self.flip(y), width)
+
+    def vwire(self, layer, x, y0, y1, width=WIRE):
+        self.target.vwire(layer, x, self.flip(y0), self.flip(y1), width)
+
+    def via(self, x, y, bottom, top):
+        self.target.via(x, self.flip(y), bottom, top)
+
+    def poly_contact(self, x, y):
+        self.target.poly_contact(x, self.flip(y))
+
+    def place(self, cell, x, y, rotation=0, x_reflection=False):
+        self.target.place(cell, x, self.flip(y), rotation=-rotation, x_reflection=not x_reflection)
+
+    def rise(self, net, x, y, bottom="Metal1"):
+        self.target.rise(net, x, self.flip(y), bottom)
+
+    def free(self, net, x, y):
+        return self.target.free(net, x, self.flip(y))
+
+
+def draw_gates(canvas, lanes, slots, y, gates, library):
+    """Kit standard cells in a row, rails joined across the gaps where the pin risers run. A cell moves
+    right until its pin risers keep clear of the risers already drawn."""
     pitch = 0.8
     columns = []
     start = slots.take(0.0)
+    for attempt in range(100):
+        if lanes.free("vdd", start, y + STDCELL_HEIGHT) and lanes.free("vss", start + pitch, y):
+            break
+        start += 0.2
+    else:
+        raise RuntimeError("no room for the rail risers of the gates at %.3f" % start)
     x = start + pitch
-    for name, cell_name, nets in ZCD_GATES:
+    for name, cell_name, nets in gates:
         pins = STDCELL_PINS[cell_name]
         cell = library[cell_name]
         width = cell.bounding_box()[1][0] - 0.24
         lefts = [pin for pin in pins if pin[3] == "left"]
         rights = [pin for pin in pins if pin[3] == "right"]
-        left_columns = [x + pitch * (index + 1) for index in range(len(lefts))]
-        origin = (left_columns[-1] if left_columns else x) + 0.5
+        for attempt in range(100):
+            left_columns = [x + pitch * (index + 1) for index in range(len(lefts))]
+            origin = (left_columns[-1] if left_columns else x) + 0.5
+            placed = [(nets[pin], column, y + py, origin + px) for (pin, px, py, _), column in zip(lefts, left_columns)]
+            right = origin + width + 0.5 - pitch
+            # the lowest right pin takes the nearest column
+            for pin, px, py, _ in sorted(rights, key=lambda item: item[2]):
+                right += pitch
+                placed.append((nets[pin], right, y + py, origin + px))
+            placed += [(nets[pin], origin + px, y + STDCELL_HEIGHT + 0.9, origin + px, y + py)
+                       for pin, px, py, route in pins if route == "up"]
+            if all(lanes.free(item[0], item[1], item[2]) for item in placed):
+                break
+            x += 0.2
+        else:
+            raise RuntimeError("no room for the pin risers of %s" % name)
         canvas.place(cell, origin, y)
-        for (pin, px, py, _), column in zip(lefts, left_columns):
-            columns.append((nets[pin], column, y + py, origin + px))
-        x = origin + width + 0.5 - pitch
-        # the lowest right pin takes the nearest column
-        for pin, px, py, _ in sorted(rights, key=lambda item: item[2]):
-            x += pitch
-            columns.append((nets[pin], x, y + py, origin + px))
-        for pin, px, py, route in pins:
-            if route == "up":
-                columns.append((nets[pin], origin + px, y + STDCELL_HEIGHT + 0.9, origin + px, y + py))
+        columns += placed
+        x = right
     end = x + 0.3
     slots.x = max(slots.x, end + 0.8)
 
@@ -723,11 +926,18 @@ def resistor(canvas, kit, lanes, pcell, w, l, first, second, left, right, y):
     lanes.rise(second, right, centre)
 
 
-def draw_resistors(canvas, kit, lanes, above, gaps):
-    """Straight resistors stacked in levels above the lanes, joined to risers in the gaps."""
-    for _, pcell, w, l, first, second, left_gap, right_gap, level in ZCD_RESISTORS:
-        left, right = gaps.take(left_gap), gaps.take(right_gap, last=True)
-        resistor(canvas, kit, lanes, pcell, w, l, first, second, left, right, above + level * 2.0 + w)
+def bent_resistor(canvas, kit, pcell, w, l, bends, x, y):
+    """A bent resistor on its side, legs running to the right of x, top edge at y. Returns the
+    Metal1 pads of its two ends, the upper one first."""
+    cell = kit.get(pcell, w="%gu" % w, l="%gu" % l, b=str(bends))
+    (_, low), _ = cell.bounding_box()
+    origin = x - low
+    canvas.place(cell, origin, y, rotation=-1.5707963267948966)
+    pads = sorted({(round((box[0][0] + box[1][0]) / 2, 3), round((box[0][1] + box[1][1]) / 2, 3))
+                   for box in (polygon.bounding_box() for polygon in cell.polygons
+                               if (polygon.layer, polygon.datatype) == LAYER["Metal1"])})
+    assert len(pads) == 2, "%s has %d Metal1 pads" % (pcell, len(pads))
+    return [(origin + v, y - u) for u, v in pads]
 
 
 class Gaps:
@@ -752,151 +962,308 @@ class Stacks:
             stack.risers = stacks[0].risers
 
     def rise(self, net, x, y, bottom="Metal1"):
-        next(stack for stack in self.stacks if net in stack.y).rise(net, x, y, bottom)
+        self.stack(net).rise(net, x, y, bottom)
+
+    def free(self, net, x, y):
+        return self.stack(net).free(net, x, y)
+
+    def stack(self, net):
+        return next(stack for stack in self.stacks if net in stack.y)
+
+
+class Row:
+    """Devices placed left to right at one height, in groups that each get a well or a substrate tap."""
+
+    def __init__(self, canvas, kit, router, y, start, reserved=()):
+        self.canvas = canvas
+        self.kit = kit
+        self.router = router
+        self.y = y
+        self.slots = Slots(start, reserved)
+        self.gaps = Gaps()
+        self.gaps.add(start - 2.6, start - 0.2)
+        self.group = []
+        self.tap_right = -math.inf
+
+    def device(self, kind, w, l, ng, gate, even, odd, tie=None, dummy=False):
+        """A transistor in the next span whose risers keep clear of those already drawn. A source on
+        the tie net reaches it through the tap."""
+        if tie is not None and even == tie:
+            even = None
+        shape = mos_shape(self.kit, kind, w, l, ng)
+        for attempt in range(100):
+            x = self.slots.take(shape["right"] + 1.8) + 0.9
+            risers = ((gate, x + shape["centre"], self.y + shape["top"] + shape["riser"]), (even, x - 0.7, self.y - 0.7),
+                      (odd, x + shape["right"] + 0.7, self.y + shape["middle"]))
+            if dummy or all(net is None or self.router.free(net, *place) for net, *place in risers):
+                break
+            self.slots.x = x - 0.7
+        else:
+            raise RuntimeError("no room for a %s on %s at %.3f" % (kind, gate, x))
+        pins = mos(self.canvas, self.kit, self.router, kind, x, self.y, w, l, ng, gate, even, odd, dummy)
+        if tie is not None and even is None:
+            self.canvas.rect("Metal1", x - 0.9, self.y - 1.5, x - 0.5, pins["bar"])
+        self.group.append(pins)
+        return pins
+
+    def pair(self, kind, w, l, ng, gates, sources, drains, dummy, order=CENTROID_ORDER):
+        """Two devices as units of width w in the order given, the dummies tied to dummy."""
+        for item in order:
+            if item == "dummy":
+                self.device(kind, w / ng, l, 1, dummy, dummy, dummy, tie=dummy, dummy=True)
+            else:
+                self.device(kind, w, l, ng, gates[item - 1], sources, drains[item - 1], tie=sources)
+
+    def well(self, kind, tie=None, space=4.0):
+        """The tap (and for PMOS the n-well) under the devices placed since the last call."""
+        group, self.group = self.group, []
+        left = group[0]["left"] - 0.5
+        right = group[-1]["right"] + 0.5
+        tap = "ntap1" if kind == "pmos" else "ptap1"
+        self.canvas.place(self.kit.get(tap, w="%gu" % snap(right - left), l="1u"), left, self.y - 2.4)
+        if tie is not None:
+            # clear of the previous group's tap
+            gap = self.gaps.columns[-1]
+            column = next(x for x in gap if x > self.tap_right + 0.6 and self.router.free(tie, x, self.y - 1.9))
+            gap.remove(column)
+            self.canvas.hwire("Metal1", column, left + 0.5, self.y - 1.9)
+            self.router.rise(tie, column, self.y - 1.9)
+        if kind == "pmos":
+            top = max(pins["top"] for pins in group)
+            self.canvas.rect("NWell", left - 0.3, self.y - 2.7, right + 0.3, top + 0.31)
+        self.tap_right = right
+        self.gaps.add(self.slots.x - 1.0, self.slots.x + space + 0.2)
+        self.slots.x += space
+        return left - 0.3, right + 0.3
+
+
+def zcd_names(side):
+    names = {net: "xs%s_%s" % (side, net) for net in ZCD_STORE_NETS}
+    names.update(ZCD_SIDES[side])
+    return names
+
+
+def draw_zcd_half(canvas, kit, library, bands, view, n, levels):
+    """One input pair with its loads, its offset store and its half of the second stage, in x from the
+    outer edge; view mirrors half B."""
+    top, inner, middle, switches, gates = (bands[name] for name in ("top", "inner", "middle", "switches", "gates"))
+    upper, lower, gated = (view(Stacks(*stacks)) for stacks in ((top, inner, middle), (middle, switches),
+                                                                 (switches, gates)))
+    canvas = view(canvas)
+    plan = {}
+
+    # supplies between the stacks at the outer edge
+    for net, x in (("vdd", 3.0), ("vss", 3.8)):
+        view(top).bridge(net, x, middle)
+        view(middle).bridge(net, x, gates)
+
+    # tails, auxiliary pair, input pair, select switch, second-stage pair
+    row = Row(canvas, kit, upper, levels["row1"], 7.0)
+    row.device("pmos", 5.6, 0.5, 1, "pb", "vdd", n["na"], tie="vdd")
+    row.device("pmos", 64, 0.5, 8, "pb", "vdd", n["t"], tie="vdd")
+    row.well("pmos", tie="vdd")
+    row.pair("pmos", 4, 0.5, 2, (n["h"], "vcm"), n["na"], (n["d1"], n["d2"]), n["na"], SIDE_ORDER)
+    row.well("pmos", tie=n["na"])
+    row.pair("pmos", 10, 0.13, 2, (n["vx"], n["r"]), n["t"], (n["d1"], n["d2"]), n["t"])
+    row.well("pmos", tie=n["t"])
+    level = levels["row1"] + ZCD_FLIP
+    second = Row(Flip(canvas, level), kit, Flip(upper, level), levels["row1"], row.slots.x)
+    second.pair("pmos", 4, 0.13, 2, (n["d1"], n["d2"]), n["s2x"], ("d3", "x2"), n["s2x"], SIDE_ORDER)
+    plan["inner"] = second.well("pmos", tie=n["s2x"])[1]
+    view(top).bridge("vcm", row.gaps.take(1), middle)
+
+    # hold resistor under the tails, its ends at the outer edge
+    y = levels["resistors"]
+    pcell, w, l, bends = HOLD_RESISTOR
+    upper_end, lower_end = bent_resistor(canvas, kit, pcell, w, l, bends, 6.2, y)
+    for (x, pad_y), net, column in ((upper_end, n["q"], 4.6), (lower_end, n["m"], 5.4)):
+        canvas.hwire("Metal1", column, x, pad_y, width=0.3)
+        view(middle).rise(net, column, pad_y)
+
+    # loads under the input pair, their ends in the gap before it
+    pcell, w, l, bends = LOAD
+    free = [x for x in row.gaps.columns[2] if view(inner).free(n["d2"], x, y - 3.33)
+            and view(inner).free(n["d1"], x, y - 0.25) and view(middle).free("vss", x, y - 2.65)]
+    d2_column, d1_column, vss_column = free[-3:]
+    start = vss_column + 0.6
+    (d1_x, d1_y), (vss_x, vss_y) = bent_resistor(canvas, kit, pcell, w, l, bends, start, y)
+    (vss2_x, vss2_y), (d2_x, d2_y) = bent_resistor(canvas, kit, pcell, w, l, bends, start, y - 2.4)
+    plan["loads"] = start + max(cell.bounding_box()[1][1] for cell in [kit.get(pcell, w="%gu" % w, l="%gu" % l, b=str(bends))]) + 0.61
+    canvas.hwire("Metal1", vss_column, vss_x, vss_y, width=0.3)
+    canvas.hwire("Metal1", vss_column, vss2_x, vss2_y, width=0.3)
+    canvas.vwire("Metal1", vss_column, vss_y, vss2_y, width=0.3)
+    view(middle).rise("vss", vss_column, vss2_y)
+    canvas.hwire("Metal1", d1_column, d1_x, d1_y, width=0.3)
+    view(inner).rise(n["d1"], d1_column, d1_y)
+    canvas.hwire("Metal1", d2_column, d2_x, d2_y, width=0.3)
+    view(inner).rise(n["d2"], d2_column, d2_y)
+
+    # hold and reference-gate switches past the hold capacitors, the hold switches first, away from the
+    # select lanes
+    row = Row(canvas, kit, lower, levels["row2"], 29.0)
+    row.device("pmos", 0.5, 0.13, 1, n["shb"], n["m"], n["h"])
+    row.device("pmos", 16, 0.13, 4, n["rv"], "vzc", n["r"])
+    row.device("pmos", 16, 0.13, 4, n["rvb"], "vcm", n["r"])
+    row.well("pmos", tie="vdd")
+    row.device("nmos", 0.5, 0.13, 1, n["sh"], n["m"], n["h"])
+    row.device("nmos", 0.3, 0.13, 1, n["rvb"], "vcm", n["m"])
+    row.device("nmos", 16, 0.13, 4, n["rv"], "vcm", n["r"])
+    row.device("nmos", 16, 0.13, 4, n["rvb"], "vzc", n["r"])
+    plan["select"] = row.well("nmos", tie="vss")[1] + 1.0
+
+    # select between the stacks; the select switch, the pull-down of the second-stage source and the
+    # switches from o4 to the hold resistor lie towards the middle, which keeps o4 short
+    view(middle).bridge(n["selx"], plan["select"], switches)
+    row.slots.x = plan["select"] + 1.5
+    row.device("nmos", 0.15, 0.13, 1, n["selx"], "vss", n["s2x"], tie="vss")
+    row.well("nmos", tie="vss")
+    row.device("pmos", 4, 0.13, 1, n["selx"], "s2", n["s2x"])
+    row.device("pmos", 0.5, 0.13, 1, n["stn"], "o4", n["q"])
+    # neither has a terminal on vdd
+    row.well("pmos", tie="vdd")
+    row.device("nmos", 0.5, 0.13, 1, n["st"], "o4", n["q"])
+    plan["right"] = row.well("nmos", tie="vss")[1]
+
+    # hold and lead capacitors at the outer edge, beside the switches; the kit's cmim is symmetric, so the
+    # mirror of half B draws the same capacitors and mirrors only their connections
+    hold_cap(canvas, kit, view(middle), HOLD_CAP, n["h"], "vss", 5.0, middle.bottom - 5.0 - HOLD_CAP)
+    lead_cap(canvas, kit, view(middle), LEAD_CAP, n["m"], n["q"], 23.0, middle.bottom - 7.0 - LEAD_CAP)
+
+    # store timing
+    draw_gates(canvas, gated, Slots(29.0), levels["row3"],
+               [(name, cell, {pin: n[net] for pin, net in pins.items()}) for name, cell, pins in STORE_GATES],
+               library)
+    return plan
+
+
+def hold_cap(canvas, kit, lanes, size, top_net, bottom_net, x, y):
+    """A cmim with its lower-left corner at (x, y), both plates leaving upward."""
+    canvas.place(kit.get("cmim", w="%gu" % size, l="%gu" % size), x, y)
+    canvas.rect("Metal5", x + 1.0, y + size, x + 2.0, y + size + 2.5)
+    lanes.rise(bottom_net, x + 1.5, y + size + 2.5, bottom="Metal5")
+    canvas.rect("TopMetal1", x + size - 3.05, y + size - 1.0, x + size - 0.95, y + size + 4.05)
+    canvas.place(kit.get("via_stack", b_layer="Metal3", t_layer="TopMetal1", vn_columns=2, vn_rows=2,
+                         vt1_columns=2, vt1_rows=2), x + size - 2.0, y + size + 3.0)
+    lanes.rise(top_net, x + size - 2.0, y + size + 3.0, bottom="Metal3")
+
+
+def lead_cap(canvas, kit, lanes, size, top_net, bottom_net, x, y):
+    """A small cmim with its lower-left corner at (x, y): the bottom plate leaves up on its left edge,
+    the top plate up on a strip at its right."""
+    canvas.place(kit.get("cmim", w="%gu" % size, l="%gu" % size), x, y)
+    canvas.rect("Metal5", x - 0.6, y + size, x + 0.4, y + size + 2.5)
+    lanes.rise(bottom_net, x - 0.1, y + size + 2.0, bottom="Metal5")
+    canvas.rect("TopMetal1", x + size - 1.7, y + size - 1.0, x + size + 0.06, y + size + 5.05)
+    canvas.place(kit.get("via_stack", b_layer="Metal3", t_layer="TopMetal1", vn_columns=2, vn_rows=2,
+                         vt1_columns=2, vt1_rows=2), x + size - 0.82, y + size + 4.0)
+    lanes.rise(top_net, x + size - 0.82, y + size + 4.0, bottom="Metal3")
 
 
 def draw_zcd(kit, path):
     canvas = Canvas("onez_zcd")
-    lanes = Lanes(canvas, ZCD_LANES, 0.0, width=0.2)
-    bottom = min(lanes.y.values())
-    row_y = bottom - 11.0
-    local = Lanes(canvas, ZCD_LOCAL_LANES, row_y - 8.5, width=0.2)
-    router = Stacks(lanes, local)
-    fast_y = min(local.y.values()) - 8.1
-    gate_lanes = Lanes(canvas, ZCD_GATE_LANES, fast_y + 0.5, width=0.2)
-    gate_router = Stacks(local, gate_lanes)
+    library = stdcells("std")
+    names = {side: zcd_names(side) for side in ZCD_SIDES}
+    risers = []
 
-    # pb capacitor above the lanes, over the bias group
-    cap_x, cap_y, cap = ZCD_CAP_X, 4.0, 10.0
-    canvas.place(kit.get("cmim", w="%gu" % cap, l="%gu" % cap), cap_x, cap_y)
-    canvas.rect("Metal5", cap_x + 1.0, cap_y - 2.5, cap_x + 2.0, cap_y)
-    lanes.rise("vdd", cap_x + 1.5, cap_y - 2.5, bottom="Metal5")
-    canvas.rect("TopMetal1", cap_x + cap - 3.05, cap_y - 4.05, cap_x + cap - 0.95, cap_y + 1.0)
-    canvas.place(kit.get("via_stack", b_layer="Metal3", t_layer="TopMetal1", vn_columns=2, vn_rows=2,
-                         vt1_columns=2, vt1_rows=2), cap_x + cap - 2.0, cap_y - 3.0)
-    lanes.rise("pb", cap_x + cap - 2.0, cap_y - 3.0, bottom="Metal3")
-    reserved = [cap_x + 1.5, cap_x + cap - 2.0]
+    def stack(tracks, top):
+        tracks = [tuple(names[side][entry[1:]] for side in ZCD_SIDES) if entry and entry[0] == "~" else entry
+                  for entry in tracks]
+        return Lanes(canvas, tracks, top, width=0.2, risers=risers)
 
-    # every device has its own span in its row, so risers never cross
-    slots = Slots(6.0, reserved=[(x - 0.3, x + 0.3) for x in reserved])
-    gaps = Gaps()
-    gaps.add(1.0, 6.2)
+    # heights: bias row, stack, pairs, resistors, stack, switches, stack, gates, stack
+    bands = {"top": stack(ZCD_TOP_LANES, 0.0)}
+    levels = {"row1": bands["top"].bottom - 11.0}
+    bands["inner"] = stack(ZCD_INNER_LANES, levels["row1"] - 3.4)
+    levels["resistors"] = bands["inner"].bottom - 1.2
+    bands["middle"] = stack(ZCD_MIDDLE_LANES, levels["resistors"] - 5.2)
+    levels["row2"] = bands["middle"].bottom - 6.0
+    bands["switches"] = stack(ZCD_SWITCH_LANES, levels["row2"] - 5.2)
+    levels["row3"] = bands["switches"].bottom - 5.4
+    bands["gates"] = stack(ZCD_GATE_LANES, levels["row3"] - 1.0)
+    top, inner, middle, switches, gates = (bands[name] for name in ("top", "inner", "middle", "switches", "gates"))
 
-    # groups of short devices are lifted to the top of their row, and the shortest devices in them
-    # rise further, which shortens their risers
-    def device(slots, lanes, y, kind, w, l, ng, gate, even, odd, tie=None, lift=0.0, rise=0.0):
-        x = slots.take(ng * (l + 0.38) + 0.3 + 1.8) + 0.9
-        pins = mos(canvas, kit, lanes, kind, x, y + lift + rise, w, l, ng, gate, even, odd)
-        if tie is not None and even == tie:
-            canvas.rect("Metal1", x - 0.9, y + lift - 1.5, x - 0.5, pins["bar"])
-        return pins
+    # half A, then its mirror image, with the inverters between their second stages
+    plan = draw_zcd_half(canvas, kit, library, bands, lambda target: target, names["a"], levels)
+    axis = plan["inner"] + ZCD_CENTRE / 2
+    draw_zcd_half(canvas, kit, library, bands, lambda target: Mirror(target, axis), names["b"], levels)
 
-    def well(slots, gaps, lanes, group, kind, tie=None, space=4.0):
-        left = group[0]["left"] - 0.5
-        right = group[-1]["right"] + 0.5
-        y = min(pins["bottom"] for pins in group)
-        tap = "ntap1" if kind == "pmos" else "ptap1"
-        canvas.place(kit.get(tap, w="%gu" % snap(right - left), l="1u"), left, y - 2.4)
-        if tie is not None:
-            column = gaps.take(len(gaps.columns) - 1)
-            canvas.hwire("Metal1", column, left + 0.5, y - 1.9)
-            lanes.rise(tie, column, y - 1.9)
-        if kind == "pmos":
-            top = max(pins["top"] for pins in group)
-            canvas.rect("NWell", left - 0.3, y - 2.7, right + 0.3, top + 0.31)
-        gaps.add(slots.x - 1.0, slots.x + space + 0.2)
-        slots.x += space
+    # mirror load and threshold inverters between the second-stage pairs
+    level = levels["row1"] + ZCD_FLIP
+    row = Row(Flip(canvas, level), kit, Flip(Stacks(top, inner, middle), level), levels["row1"], plan["inner"] + 4.0)
+    row.device("nmos", 1, 0.26, 1, "d3", "vss", "d3", tie="vss")
+    row.device("nmos", 1, 0.26, 1, "d3", "vss", "x2", tie="vss")
+    row.device("nmos", 1, 0.18, 1, "x2", "vss", "o3", tie="vss")
+    row.device("nmos", 2, 0.13, 1, "o3", "vss", "o4", tie="vss")
+    row.well("nmos", tie="vss")
+    row.device("pmos", 2, 0.13, 1, "x2", "s3", "o3")
+    row.device("pmos", 2, 0.13, 1, "o3", "s4", "o4")
+    # neither has a terminal on vdd
+    right = row.well("pmos", tie="vdd")[1]
+    assert right < 2 * axis - plan["inner"] - 3.2, "the inverters reach the second stage of half B"
+    columns = [x for gap in row.gaps.columns for x in gap]
 
-    def row(*args, **options):
-        return device(slots, router, row_y, *args, **options)
+    # o4 down to the gates and pb between the stacks, in the gaps beside the inverters
+    x = next(x for x in columns if switches.free("o4", x, inner.y["o4"]) and x > axis - 4.0)
+    inner.bridge("o4", x, switches)
+    columns.remove(x)
+    x = next(x for x in columns if top.free("pb", x, middle.y["pb"]))
+    top.bridge("pb", x, middle)
+    columns.remove(x)
 
-    # nmos bias mirror and cascodes
-    group = []
-    for item in MIRROR_ORDER:
-        if item == "dummy":
-            group.append(row("nmos", 4, 2, 1, "vss", "vss", "vss", "vss"))
-        else:
-            group.append(row("nmos", 4, 2, 1, "nb", "vss", "nx%d" % item, "vss"))
-    for item in MIRROR_ORDER:
-        if item == "dummy":
-            group.append(row("nmos", 4, 0.5, 1, "vss", "vss", "vss", "vss"))
-        else:
-            group.append(row("nmos", 4, 0.5, 1, "ibias", "nx%d" % item, MIRROR_DRAINS[item]))
-    well(slots, gaps, router, group, "nmos")
+    # the feedback resistor lies under the inverters, its o3 end in the gap between their nmos and pmos
+    # sides and its x2 end under the second stage of half A
+    y = levels["resistors"]
+    right = next(x for x in row.gaps.columns[1] if inner.free("o3", x, y - 0.25))
+    left = next(x for x in (right - 17.5 - 0.2 * step for step in range(100)) if inner.free("x2", x, y - 0.25))
+    assert left - 1.0 > plan["loads"], "the feedback resistor reaches the loads of half A"
+    resistor(canvas, kit, inner, "rhigh", 0.5, 15, "x2", "o3", left, right, y)
 
-    # pmos bias diode and tails
-    group = [row("pmos", 16, 0.5, 2, "pb", "vdd", "pb", "vdd"),
-             row("pmos", 48, 0.5, 6, "pb", "vdd", "ta", "vdd"),
-             row("pmos", 48, 0.5, 6, "pb", "vdd", "tb", "vdd"),
-             row("pmos", 32, 0.5, 4, "pb", "vdd", "s2", "vdd")]
-    well(slots, gaps, router, group, "pmos")
+    # current source of the second stage under the inverters
+    row = Row(canvas, kit, Stacks(middle, switches), levels["row2"], axis - 5.0)
+    assert row.slots.x - 2.6 > plan["right"] + 0.5, "the current source reaches the switches of half A"
+    row.device("pmos", 40, 0.5, 10, "pb", "vdd", "s2", tie="vdd")
+    right = row.well("pmos", tie="vdd")[1]
+    assert right < 2 * axis - plan["right"] - 0.5, "the current source reaches the switches of half B"
 
-    # the drain steering between the two pairs, so that both paths see the same wiring
-    def pair(tail, x_net, drains):
-        group = []
-        for item in PAIR_ORDER:
+    # latch, enables and select inverter
+    slots = Slots(axis - 26.0)
+    draw_gates(canvas, Stacks(switches, gates), slots, levels["row3"], ZCD_GATES, library)
+    assert slots.x < 2 * axis - 29.0 - 0.8, "the gates reach the store gates of half B"
+
+    # bias mirror with its cascodes, the pb diode, the inverters' current sources, the cascode resistor and
+    # the pb capacitor above the stack
+    row = Row(canvas, kit, top, 3.6, axis - 48.0)
+    for length, gate in ((2, "nb"), (0.5, "ibias")):
+        for item in MIRROR_ORDER:
             if item == "dummy":
-                group.append(row("pmos", 8, 0.4, 1, tail, tail, tail, tail))
+                row.device("nmos", 4, length, 1, "vss", "vss", "vss", tie="vss", dummy=True)
+            elif length == 2:
+                row.device("nmos", 4, length, 1, gate, "vss", "nx%d" % item, tie="vss")
             else:
-                gate = x_net if item == 1 else "vzc"
-                group.append(row("pmos", 16, 0.4, 2, gate, tail, drains[item - 1], tail))
-        well(slots, gaps, router, group, "pmos")
+                row.device("nmos", 4, length, 1, gate, "nx%d" % item, MIRROR_DRAINS[item])
+    row.well("nmos", tie="vss")
+    row.device("pmos", 16, 0.5, 2, "pb", "vdd", "pb", tie="vdd")
+    row.device("pmos", 24, 0.5, 6, "pb", "vdd", "s3", tie="vdd")
+    row.device("pmos", 12, 0.5, 3, "pb", "vdd", "s4", tie="vdd")
+    row.well("pmos", tie="vdd")
+    left = row.gaps.take(len(row.gaps.columns) - 1)
+    resistor(canvas, kit, top, "rppd", 0.5, 38, "ibias", "nb", left, left + 40.6, 2.0)
+    cap_x = axis - 48.0 - 4.0 - BIAS_CAP
+    canvas.place(kit.get("cmim", w="%gu" % BIAS_CAP, l="%gu" % BIAS_CAP), cap_x, 4.0)
+    canvas.rect("Metal5", cap_x + 1.0, 1.5, cap_x + 2.0, 4.0)
+    top.rise("vdd", cap_x + 1.5, 1.5, bottom="Metal5")
+    canvas.rect("TopMetal1", cap_x + BIAS_CAP - 3.05, -0.05, cap_x + BIAS_CAP - 0.95, 5.0)
+    canvas.place(kit.get("via_stack", b_layer="Metal3", t_layer="TopMetal1", vn_columns=2, vn_rows=2,
+                         vt1_columns=2, vt1_rows=2), cap_x + BIAS_CAP - 2.0, 1.0)
+    top.rise("pb", cap_x + BIAS_CAP - 2.0, 1.0, bottom="Metal3")
 
-    pair("ta", "vxa", ("pa1", "pa2"))
-    steering = slots.x
-    group = []
-    for gate, source, drain in (("sel", "pa1", "o1a"), ("sel", "pa2", "o1b"), ("selb", "pa1", "vss"),
-                                ("selb", "pa2", "vss"), ("selb", "pb1", "o1a"), ("selb", "pb2", "o1b"),
-                                ("sel", "pb1", "vss"), ("sel", "pb2", "vss")):
-        group.append(row("pmos", 4, 0.13, 1, gate, source, drain))
-    # no switch has a terminal on vdd, so the tap takes a riser of its own
-    well(slots, gaps, router, group, "pmos", tie="vdd")
-    steering_end = group[-1]["right"]
-    pair("tb", "vxb", ("pb1", "pb2"))
-    draw_resistors(canvas, kit, lanes, 2.0, gaps)
-
-    # preamp loads between the row and the short lanes, under pair A, their o1a and o1b ends beside the
-    # steering
-    below = row_y - 4.5
-    column = steering - 0.6
-    resistor(canvas, kit, local, "rppd", 0.5, 28, "c1", "o1a", column - 30.4, column, below)
-    resistor(canvas, kit, local, "rppd", 0.5, 28, "c1", "o1b", column - 32.0, column - 1.6, below - 2.0)
-    resistor(canvas, kit, local, "rppd", 1, 10, "vss", "c1", column - 45.2, column - 32.8, below)
-
-    # vdd, vss, sel and selb from the short lanes up to the long ones, past the row and the loads
-    bridge = slots.x + 1.0
-    for index, net in enumerate(ZCD_BRIDGES):
-        lanes.rise(net, bridge + 0.8 * index, local.y[net], bottom="Metal2")
-        local.span[net].append(bridge + 0.8 * index)
-
-    # signal path below the short lanes, under the steering: second stage, threshold inverters, gates
-    fast = Slots(steering)
-    fast_gaps = Gaps()
-
-    def chain(*args, **options):
-        return device(fast, local, fast_y, *args, **options)
-
-    well(fast, fast_gaps, local, [chain("pmos", 6, 0.3, 1, "o1a", "s2", "d3", "s2"),
-                                  chain("pmos", 6, 0.3, 1, "o1b", "s2", "x2", "s2")], "pmos", space=2.0)
-    well(fast, fast_gaps, local, [chain("nmos", 2, 0.5, 1, "d3", "vss", "d3", "vss", lift=4.0),
-                                  chain("nmos", 2, 0.5, 1, "d3", "vss", "x2", "vss", lift=4.0),
-                                  chain("nmos", 0.5, 0.3, 1, "x2", "vss", "o3", "vss", lift=4.0, rise=1.5),
-                                  chain("nmos", 1, 0.3, 1, "o3", "vss", "o4", "vss", lift=4.0, rise=1.0)], "nmos",
-         space=2.0)
-    well(fast, fast_gaps, local, [chain("pmos", 1, 0.3, 1, "x2", "vdd", "o3", "vdd", lift=4.0, rise=1.0),
-                                  chain("pmos", 2, 0.3, 1, "o3", "vdd", "o4", "vdd", lift=4.0)], "pmos",
-         space=2.0)
-    draw_gates(canvas, gate_router, fast, fast_y + 2.2)
-
-    # threshold feedback resistor under the lifted inverters
-    resistor(canvas, kit, local, "rhigh", 0.5, 15, "x2", "o3", fast_gaps.take(0),
-             fast_gaps.take(1, last=True), fast_y - 0.5)
-
-    for stack in (lanes, local, gate_lanes):
-        stack.draw()
+    stacks = list(bands.values())
+    for lanes in stacks:
+        lanes.draw()
+    check_lanes(stacks)
     for net in ZCD_PORTS:
-        stack = next(stack for stack in (lanes, local, gate_lanes) if stack.span.get(net))
-        canvas.label("Metal2", net, min(stack.span[net]), stack.y[net])
+        lanes = next(lanes for lanes in stacks if lanes.span.get(net))
+        canvas.label("Metal2", net, min(lanes.span[net]), lanes.y[net])
     canvas.library(path)
     return canvas
 

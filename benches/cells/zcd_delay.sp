@@ -40,9 +40,17 @@ bramp 0 vxa i=20e6*1.05e-12*0.5*(1+tanh(20*(v(ena_dly)-{vdd}/2)))
 cxb vxb 0 1.05p
 srst_b vxb vcm ctl_b 0 swres
 vctl_b ctl_b 0 pwl(0 1 0.5n 1 0.6n 0)
-vcm vcm 0 0.5
+vcm vcm 0 0.50
 
-x1 vxa vxb vzc sel arm xfa xfb ibias ibsa ibsb ena enab enb enbb trip vdd vss onez_zcd
+* both offset stores idle
+* the holds start at vcm, where a store with no offset to cancel leaves them. Left to leakage, a hold
+* settles near 0.7 V, which steers its auxiliary pair fully and moves the trip point by about 8 mV, and
+* at ss_cold the operating point then failed.
+vsta sta 0 0
+vstb stb 0 0
+.ic v(x1.ha)=0.5 v(x1.hb)=0.5
+
+x1 vxa vxb vzc vcm sel sta stb arm xfa xfb ibias ibsa ibsb ena enab enb enbb trip vdd vss onez_zcd
 cena ena 0 30f
 cenab enab 0 30f
 cenb enb 0 30f
