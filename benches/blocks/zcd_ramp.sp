@@ -68,8 +68,9 @@ foreach vs 0.02 0.05 0.1 0.2 0.35
   let half = vsup/2
   meas tran tx when v(vxa)=0.475 rise=1 from=8n
   meas tran ten when v(ena)=$&half fall=1 from=11.5n
-  let delays[index] = (ten - tx)*1e12
-  echo "start $vs delay_ps $&delays[index]"
+  let delay = (ten - tx)*1e12
+  let delays[index] = delay
+  echo "start $vs delay_ps $&delay"
   let index = index + 1
 end
 
