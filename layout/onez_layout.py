@@ -869,7 +869,8 @@ def draw_gates(canvas, lanes, slots, y, gates, library):
         for attempt in range(100):
             left_columns = [x + pitch * (index + 1) for index in range(len(lefts))]
             origin = (left_columns[-1] if left_columns else x) + 0.5
-            placed = [(nets[pin], column, y + py, origin + px) for (pin, px, py, _), column in zip(lefts, left_columns)]
+            placed = [(nets[pin], column, y + py, origin + px)
+                      for (pin, px, py, _), column in zip(lefts, left_columns)]
             right = origin + width + 0.5 - pitch
             # the lowest right pin takes the nearest column
             for pin, px, py, _ in sorted(rights, key=lambda item: item[2]):
@@ -928,16 +929,16 @@ def resistor(canvas, kit, lanes, pcell, w, l, first, second, left, right, y):
 
 def bent_resistor(canvas, kit, pcell, w, l, bends, x, y):
     """A bent resistor on its side, legs running to the right of x, top edge at y. Returns the
-    Metal1 pads of its two ends, the upper one first."""
+    Metal1 pads of its two ends, the upper one first, and its right edge."""
     cell = kit.get(pcell, w="%gu" % w, l="%gu" % l, b=str(bends))
-    (_, low), _ = cell.bounding_box()
+    (_, low), (_, high) = cell.bounding_box()
     origin = x - low
     canvas.place(cell, origin, y, rotation=-1.5707963267948966)
     pads = sorted({(round((box[0][0] + box[1][0]) / 2, 3), round((box[0][1] + box[1][1]) / 2, 3))
                    for box in (polygon.bounding_box() for polygon in cell.polygons
                                if (polygon.layer, polygon.datatype) == LAYER["Metal1"])})
     assert len(pads) == 2, "%s has %d Metal1 pads" % (pcell, len(pads))
-    return [(origin + v, y - u) for u, v in pads]
+    return [(origin + v, y - u) for u, v in pads] + [origin + high]
 
 
 class Gaps:
@@ -993,8 +994,8 @@ class Row:
         shape = mos_shape(self.kit, kind, w, l, ng)
         for attempt in range(100):
             x = self.slots.take(shape["right"] + 1.8) + 0.9
-            risers = ((gate, x + shape["centre"], self.y + shape["top"] + shape["riser"]), (even, x - 0.7, self.y - 0.7),
-                      (odd, x + shape["right"] + 0.7, self.y + shape["middle"]))
+            risers = ((gate, x + shape["centre"], self.y + shape["top"] + shape["riser"]),
+                      (even, x - 0.7, self.y - 0.7), (odd, x + shape["right"] + 0.7, self.y + shape["middle"]))
             if dummy or all(net is None or self.router.free(net, *place) for net, *place in risers):
                 break
             self.slots.x = x - 0.7
@@ -1057,7 +1058,7 @@ def draw_zcd_half(canvas, kit, library, bands, view, n, levels):
         view(top).bridge(net, x, middle)
         view(middle).bridge(net, x, gates)
 
-    # tails, auxiliary pair, input pair, select switch, second-stage pair
+    # tails, auxiliary pair, input pair, second-stage pair
     row = Row(canvas, kit, upper, levels["row1"], 7.0)
     row.device("pmos", 5.6, 0.5, 1, "pb", "vdd", n["na"], tie="vdd")
     row.device("pmos", 64, 0.5, 8, "pb", "vdd", n["t"], tie="vdd")
@@ -1075,7 +1076,7 @@ def draw_zcd_half(canvas, kit, library, bands, view, n, levels):
     # hold resistor under the tails, its ends at the outer edge
     y = levels["resistors"]
     pcell, w, l, bends = HOLD_RESISTOR
-    upper_end, lower_end = bent_resistor(canvas, kit, pcell, w, l, bends, 6.2, y)
+    upper_end, lower_end, _ = bent_resistor(canvas, kit, pcell, w, l, bends, 6.2, y)
     for (x, pad_y), net, column in ((upper_end, n["q"], 4.6), (lower_end, n["m"], 5.4)):
         canvas.hwire("Metal1", column, x, pad_y, width=0.3)
         view(middle).rise(net, column, pad_y)
@@ -1086,9 +1087,8 @@ def draw_zcd_half(canvas, kit, library, bands, view, n, levels):
             and view(inner).free(n["d1"], x, y - 0.25) and view(middle).free("vss", x, y - 2.65)]
     d2_column, d1_column, vss_column = free[-3:]
     start = vss_column + 0.6
-    (d1_x, d1_y), (vss_x, vss_y) = bent_resistor(canvas, kit, pcell, w, l, bends, start, y)
-    (vss2_x, vss2_y), (d2_x, d2_y) = bent_resistor(canvas, kit, pcell, w, l, bends, start, y - 2.4)
-    plan["loads"] = start + max(cell.bounding_box()[1][1] for cell in [kit.get(pcell, w="%gu" % w, l="%gu" % l, b=str(bends))]) + 0.61
+    (d1_x, d1_y), (vss_x, vss_y), _ = bent_resistor(canvas, kit, pcell, w, l, bends, start, y)
+    (vss2_x, vss2_y), (d2_x, d2_y), plan["loads"] = bent_resistor(canvas, kit, pcell, w, l, bends, start, y - 2.4)
     canvas.hwire("Metal1", vss_column, vss_x, vss_y, width=0.3)
     canvas.hwire("Metal1", vss_column, vss2_x, vss2_y, width=0.3)
     canvas.vwire("Metal1", vss_column, vss_y, vss2_y, width=0.3)
@@ -1170,7 +1170,7 @@ def draw_zcd(kit, path):
                   for entry in tracks]
         return Lanes(canvas, tracks, top, width=0.2, risers=risers)
 
-    # heights: bias row, stack, pairs, resistors, stack, switches, stack, gates, stack
+    # heights: bias row, stack, pairs, stack, resistors, stack, switches, stack, gates, stack
     bands = {"top": stack(ZCD_TOP_LANES, 0.0)}
     levels = {"row1": bands["top"].bottom - 11.0}
     bands["inner"] = stack(ZCD_INNER_LANES, levels["row1"] - 3.4)
