@@ -310,28 +310,35 @@ the lanes of `vx`, `n1` and `out` lie between supply and reference lanes.
 
 ![onez_mdac](doc/onez_mdac.png)
 
-The detector has two rows of devices. The upper row, below the long lanes, holds the bias mirror
-with its cascodes, the PMOS bias and tails, pair A, the drain steering and pair B. The steering lies
-between the pairs, so that the drains of both pairs carry about the same wiring (15 to 17 fF) and
-one trim code can serve both MDACs. Each input pair sits in an n-well tied to its own tail, so the
-two pairs cannot share an array. Each pair is drawn as four two-finger units (8 um fingers sharing
-their drain) in the order ABBA between two dummy fingers. The mirror and its cascodes are split into
-two 4 um fingers each, placed 0123 3210 between dummies. `xrb`, `xrppa` and `xrppb` lie above the
-long lanes, and every end reaches its lane in a gap between two device groups, so no riser splits a
-matched group.
+The detector is drawn as two halves, one for each summing node, the second the mirror image of the
+first, with the parts that both pairs share between and above them. From its outer edge inwards, the
+upper row of a half holds the tails of the input pair and the auxiliary pair, the auxiliary pair, the
+input pair and its half of the second stage. The hold resistor (six legs of 29.4 um) and the two loads
+lie under that row. The row below holds the store's hold and reference-gate switches, then the select
+switch, the pull-down of the second-stage source and the switches from `o4` to the hold resistor, and
+the store's kit gates lie under it. The hold capacitor (16 um) and the lead capacitor (2.4 um) sit in
+the outer corner beside the switches. The kit's `cmim` is symmetric, so the mirror draws both hold
+capacitors, and both lead capacitors, alike and the same way round, and only their connections are
+mirrored; both hold nodes carry the same wiring (15.7 fF).
 
-The signal path is the lower row, placed under the steering in the order of the path: the second
-stage (`xm3`, `xm4`), the NMOS mirror with the NMOS side of both inverters, their PMOS side, and the
-kit gates (`sg13g2_inv_1`, `inv_2`, `nand2_1`, `nor2_2`, `nand3_1`). The gates are read from the
-kit's standard-cell GDS without their pin texts, and their rails are joined across the gaps that
-carry the pin risers. Between the two rows, a stack of short lanes carries the preamplifier outputs,
-the second stage and the inverter nodes. Its `vdd`, `vss`, `sel` and `selb` lanes join the long
-lanes past the right end of the upper row. The latch nodes (`t`, `n2`) and the inputs and outputs of
-the gates have their own lanes below the gates. Lanes and risers are 0.2 um wide. The preamp
-loads `xra` and `xrb1` (side by side) and `xrc` lie under pair A between the upper row and the short
-lanes, with their `o1a` and `o1b` ends beside the steering. The feedback resistor `xrf` lies under the
-inverters. The fast nets have one or two empty lanes beside them, because their coupling to the
-next stage is multiplied by its gain.
+The input pairs are four two-finger units (5 um fingers sharing their drain) in the order ABBA between
+two dummy fingers, each pair in an n-well tied to its own tail. The auxiliary pairs and the
+second-stage pairs are one two-finger device each, side by side between two dummy fingers, because
+the store cancels their offset and every further unit would add a drain riser to the fast nets. The
+loads are bent once (`rppd`, two legs of 19.635 um), so that both ends lie on one side, and each half
+has its two loads stacked under its input pair.
+
+The mirror load (`xm7`, `xm8`) and the threshold inverters lie between the two second-stage pairs.
+The second stage and the inverters are drawn upside down, so that their gates face a stack of short
+lanes just under the upper row, which carries `o1a` to `o1d`, `d3`, `x2`, `o3` and `o4` with empty
+lanes beside them; `o3` lies farthest from `x2` and `o4`, across whose inverters it sits. The feedback
+resistor lies under the inverters, and the tail of the second stage under it in the lower row. Above
+the long lanes at the top are the bias mirror with its cascodes (two 4 um fingers each, placed 0123
+3210 between dummies), the pb diode, the current sources of the inverters, `xrb` and the pb
+capacitor. The latch and the enable gates lie in the middle of the gate row. The hold nodes and the
+nodes between the hold resistors and the hold switches run in the middle stack between `vcm` and
+`vss`, away from every gate output; their largest couplings to a digital net are the gates of their
+own hold switches (0.13 to 0.15 fF). Lanes and risers are 0.2 um wide.
 
 ![onez_zcd](doc/onez_zcd.png)
 
@@ -343,13 +350,15 @@ The three cells on one scale:
 |---|---|---|---|---|---|---|
 | `onez_isrc` | `signoff/onez_isrc.toml` | 21965 um2 | droop at code 15, 0.25 to 0.76 V, at most 0.5% | 0.109 | 0.262 | 0.139 |
 | `onez_mdac` | `signoff/onez_mdac.toml` | 41586 um2 | sampling on-resistance, worst of 0.25, 0.5 and 0.75 V, at most 100 ohm | 58.6 | 88.1 | 50.0 |
-| `onez_zcd` | `signoff/onez_zcd.toml` | 20665 um2 | delay from `vxa` crossing `vzc` to the fall of `ena` (ns), 20 V/us ramp, at most 2.3 ns | 1.62 | 2.28 | 0.92 |
+| `onez_zcd` | `signoff/onez_zcd.toml` | 21129 um2 | delay from `vxa` crossing `vzc` to the fall of `ena` (ns), 20 V/us ramp, both holds at vcm, at most 1.8 ns | 1.48 | 1.91 (missed) | 1.53 |
 
-The figures are from `signoff run` of each configuration in the CI run of c44db9e, on the extracted
-netlists, where DRC and LVS pass. The schematics have lost their estimated wire loads. The schematic alone gives 68.6 ohm
-at ss_cold for the MDAC row. The difference comes from the wiring on the boosted gate `gtrk` and on
-the two plates of its boost capacitor (34, 32 and 44 fF), which lowers the boost. The extracted
-wiring capacitance of the nodes that the schematic used to estimate is:
+The figures of the current source and the MDAC are from `signoff run` of each configuration in the
+CI run of c44db9e, and those of the detector from `signoff run signoff/onez_zcd.toml` on its present
+layout, all on the extracted netlists, where DRC and LVS pass. The detector's row misses at ss_cold
+and stands in `signoff/pending`. The schematics have lost their estimated wire loads. The schematic
+alone gives 68.6 ohm at ss_cold for the MDAC row. The difference comes from the wiring on the
+boosted gate `gtrk` and on the two plates of its boost capacitor (34, 32 and 44 fF), which lowers
+the boost. The extracted wiring capacitance of the nodes that the schematic used to estimate is:
 
 | Node | Estimate (fF) | Extracted (fF) | Largest parts (fF) |
 |---|---|---|---|
@@ -358,40 +367,43 @@ wiring capacitance of the nodes that the schematic used to estimate is:
 | MDAC `vx` | 10 | 79 | vss 39, vdd 23, out 5, n1 5 |
 | current source `out` | | 3.5 | s 2.3, enb 0.7 |
 
-The detector's schematic gives 1.37, 1.93 and 0.72 ns for its row, and the extracted cell 1.62,
-2.28 and 0.92 ns. With every capacitor deleted from the extracted netlist, the delay deck gives
-1.12 ns at tt and 1.61 ns at ss_cold, so the wiring costs 0.5 ns at tt and 0.67 ns at ss_cold.
-Deleting one node's capacitors at a time and rerunning the deck at ss_cold shows where it goes. The
-inverter nodes `x2`, `o3` and `o4`, which are driven by 0.5 um to 2 um devices, take 0.14, 0.18 and
-0.19 ns, the preamplifier outputs 0.07 and 0.09 ns, and `t` 0.08 ns. The coupling between `o3` and
-`o4` (0.7 fF) alone takes 63 ps. The single row that this layout replaced gave 2.17, 2.99 and
-1.39 ns in 23220 um2. The extracted wiring capacitance of the detector's signal nodes is:
+The detector's schematic gives 1.18, 1.52 and 1.16 ns for its row, and the extracted cell 1.48, 1.91
+and 1.53 ns. With every wiring capacitor deleted from the extracted netlist, the deck gives 0.91, 1.20
+and 0.87 ns, less than the schematic, so the wiring costs 0.57 ns at tt and 0.71 ns at ss_cold.
+Deleting one node's capacitors at a time and rerunning the deck at ss_cold shows where it goes: `x2`
+0.21 ns, `o3` and `o4` 0.16 ns each, `o1a` and `o1b` 0.15 and 0.12 ns, `d3` 0.09 ns and `t` 0.07 ns.
+A coupling across a gain stage costs most for its size: `o3` to `x2` (0.7 fF), `d3` to `x2` (1.4 fF)
+and `o1a` to `o1b` (1.5 fF) take 0.05 to 0.06 ns each. The deck starts both holds at vcm. Left to
+leakage, a hold settles near 0.7 V, which steers its auxiliary pair fully and moves the trip point by
+about 8 mV, so the same layout then reads 1.06, 1.54 and 1.03 ns, and at ss_cold the operating point
+failed. The extracted wiring capacitance of the detector's signal nodes is (pair B's nodes equal pair
+A's):
 
 | Node | Extracted (fF) | Largest parts (fF) |
 |---|---|---|
-| `vxa` | 6.8 | ta 2.9, vss 1.6, pa1 1.2, vzc 0.9 |
-| `vxb` | 6.9 | tb 3.3, vss 1.3, pb1 1.1, vzc 1.0 |
-| `pa1`, `pa2` | 15.0, 15.6 | vss 4.2, ta 4.0, tb 1.5 (pa1) |
-| `pb1`, `pb2` | 16.7, 14.8 | vss 4.7, tb 3.9, vdd 1.9 (pb1) |
-| `o1a` | 7.2 | vss 2.4, s2 1.5, o1b 0.8, vdd 0.7 |
-| `o1b` | 7.6 | vss 3.4, s2 1.0, o1a 0.8, vdd 0.6 |
-| `d3` | 5.6 | vss 3.5, s2 1.4, o1a 0.4, x2 0.4 |
-| `x2` | 5.4 | vss 3.1, s2 0.9, o3 0.5, d3 0.4 |
-| `o3` | 5.0 | vss 2.6, vdd 1.1, o4 0.7, x2 0.5 |
-| `o4` | 7.2 | vss 3.6, vdd 1.3, o3 0.7, n2 0.5 |
-| `t` | 7.0 | vss 1.8, n2 1.8, vdd 0.9, ena 0.7 |
-| `n2` | 9.1 | vss 2.9, t 1.8, vdd 1.2, xfa 1.1 |
-| `trip` | 1.9 | vss 0.7, xfa 0.5, vdd 0.3, n2 0.2 |
+| `vxa` | 3.6 | vss 1.6, vcm 1.1, ta 0.6, o1a 0.2 |
+| `ra` | 20.5 | vcm 6.7, vss 4.4, vzc 4.1, o1b 1.6 |
+| `o1a` | 11.1 | vss 4.5, ta 2.9, o1b 1.5, xsa_na 0.5 |
+| `o1b` | 12.2 | vss 4.4, ta 3.2, ra 1.6, o1a 1.5 |
+| `d3` | 8.0 | vss 4.2, x2 1.4, s2a 0.6, s2b 0.6 |
+| `x2` | 8.1 | vss 4.0, d3 1.4, o3 0.7, s2a 0.6 |
+| `o3` | 4.7 | vss 2.1, pb 0.8, x2 0.7, o4 0.4 |
+| `o4` | 17.4 | vss 8.5, vdd 1.8, selb 1.2, pb 0.9 |
+| `t` | 6.8 | vss 1.8, n2 1.7, vdd 0.9, ena 0.6 |
+| `n2` | 8.6 | vss 2.5, t 1.7, vdd 1.1, xfab 0.5 |
+| `trip` | 1.8 | vss 0.7, xfb 0.5, vdd 0.3, n2 0.2 |
+| `ha` | 15.7 | vss 9.1, vcm 3.1, hold resistor end 0.9, auxiliary tail 0.7 |
+| hold resistor end of store a | 16.0 | vss 7.5, other resistor end 5.5, ha 0.9, vdd 0.8 |
 
 The stage bench at tt (`ONEZ_PROCESSES=2 signoff sim signoff/onez.toml stage --corner tt`) was run
-with the detector extracted in its present two-row layout, in the single-row layout that it
-replaced, and on its schematic, `onez_mdac` and `onez_isrc` extracted in all three. These runs used
-the timing generator of that time; the two-row run had trapezoidal integration and the trim law
-40 + 9.33 uA a code, the other two gear integration and 40 + 6.67 uA a code. The detector's
-added delay shows as overshoot at code 8, and the trim search takes it back by lowering the charging
-current. With the single row, this took code 3, the lowest code that `trim_range` allows, and the
-transfer 17.6 ns. With two rows, the search settles at code 4 and the transfer takes 13.6 ns. The
-history row is missed in both.
+with the detector of that time, before the offset stores, extracted in its two-row layout, in the
+single-row layout that this replaced, and on its schematic, `onez_mdac` and `onez_isrc` extracted in
+all three. These runs used the timing generator of that time; the two-row run had trapezoidal
+integration and the trim law 40 + 9.33 uA a code, the other two gear integration and 40 + 6.67 uA a
+code. The detector's added delay shows as overshoot at code 8, and the trim search takes it back by
+lowering the charging current. With the single row, this took code 3, the lowest code that
+`trim_range` allows, and the transfer 17.6 ns. With two rows, the search settles at code 4 and the
+transfer takes 13.6 ns. The history row is missed in both.
 
 | Figure | Two rows | Single row | Detector schematic |
 |---|---|---|---|
