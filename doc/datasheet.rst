@@ -78,9 +78,12 @@ h1 of the following conversion, so a code appears one conversion after its sampl
 1.8 / 2.8 / 4.5 ns (ff_hot / tt / ss_cold) after A's sample is fixed, from the CI run of 5cc9c3e.
 
 After reset (``rst_n`` low) ``p0`` is high, so A tracks ``vin`` and B never transfers, and ``dout``
-and ``valid`` are 0. The first code follows the first full conversion after the release. In the
-convert bench the first conversion of each of its four processes follows reset, and those codes lie
-within the INL figures below (CI run of 5cc9c3e).
+and ``valid`` are 0. When ``rst_n`` is released with the supply and ``ibias`` settled, the first code
+follows the first full conversion after the release. In the convert bench, which starts from an
+operating point with the supply already settled, the first conversion of each of its four processes
+follows reset, and those codes lie within the INL figures below (CI run of 5cc9c3e). After the
+supply rises, the first conversions give wrong codes while the bias of the current sources settles.
+The time this takes has not been characterized.
 
 Electrical characteristics
 --------------------------
@@ -200,7 +203,11 @@ Trim
 
 The trim code sets the charging current at 33.3 + 8 uA a code. It is found at each corner by the
 trim search of ``scripts/trim_codes.py``, which runs the stage bench's search (codes 0, 8 and 15 at
-0.5 V, B after A and A after B) and writes the table below. The nominal code lies between 3 and 12
-at every corner, so that three sigma of mismatch stays inside the 16 codes.
+0.5 V, B after A and A after B) and writes the table below. A die's code must be chosen at the
+supply and temperature at which it runs, and each code in the table holds only at its own corner. A
+code found at 27 C and 1.2 V and then held does not keep the stage offset within +-2 mV at the ends
+of the supply and temperature ranges, and on a fast die at 85 C and 1.32 V it puts the lowest inputs
+at code 0. The nominal code lies between 3 and 12 at every corner, so that three sigma of mismatch
+stays inside the 16 codes.
 
 .. include:: trim_codes.rst

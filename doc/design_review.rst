@@ -4,8 +4,9 @@ Design review
 The plan was read by reviewers who had no part in it, each working concrete cases through it with
 numbers. Every finding is listed below with the fix that the design carries and the run that covers
 it. Findings 17 and 18 come from a second reading of the plan, and findings 19 to 24 from a review of
-the first landing. Where no run covers a finding yet,
-the table says so.
+the first landing. Findings 25 to 28 come from a review of the detector re-plan and are listed once
+that re-plan is in the core. Finding 29 comes from conversions of the extracted core with a held trim
+code and with a rising supply. Where no run covers a finding yet, the table says so.
 
 .. list-table::
    :header-rows: 1
@@ -172,3 +173,9 @@ the table says so.
      - The block benches are signoff decks on ``benches/blocks/blocks.toml`` (``tgen.toml`` for the
        timing generator), outside ``signoff/``, so CI does not run them.
      - the crossings run (``make crossings``) uses them
+   * - 29
+     - A trim code found at 27 C and 1.2 V and then held, or the first conversions after power-up,
+       give wrong codes
+     - medium
+     - The datasheet's Trim and Timing sections state both limits.
+     - no run (datasheet text)

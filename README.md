@@ -151,7 +151,7 @@ ngspice (`make tables`), through the sizing scripts `design/size_*.py`. Block be
 | `vzc` | input | detector threshold, 0.475 V |
 | `vpre_hi`, `vpre_lo` | input | preset voltages, 0.185 and 0.12 V |
 | `ibias` | input | 10 uA pushed into the pin by the chip's bias generator |
-| `trim3` to `trim0` | input | charging-current trim code, 8 before trim |
+| `trim3` to `trim0` | input | charging-current trim code, 8 before trim, chosen at the supply and temperature of use (datasheet, Trim) |
 | `dout9` to `dout0` | output | conversion result |
 | `valid` | output | high for one clock period when `dout` is new |
 | `sync` | output | high while MDAC A samples `vin`; the channel multiplexer switches on its fall |
