@@ -78,12 +78,14 @@ h1 of the following conversion, so a code appears one conversion after its sampl
 1.8 / 2.8 / 4.5 ns (ff_hot / tt / ss_cold) after A's sample is fixed, from the CI run of 5cc9c3e.
 
 After reset (``rst_n`` low) ``p0`` is high, so A tracks ``vin`` and B never transfers, and ``dout``
-and ``valid`` are 0. When ``rst_n`` is released with the supply and ``ibias`` settled, the first code
-follows the first full conversion after the release. In the convert bench, which starts from an
+and ``valid`` are 0. When ``rst_n`` is released with the supply and ``ibias`` settled, the first
+code follows the first full conversion after the release. In the convert bench, which starts from an
 operating point with the supply already settled, the first conversion of each of its four processes
 follows reset, and those codes lie within the INL figures below (CI run of 5cc9c3e). After the
 supply rises, the first conversions give wrong codes while the bias of the current sources settles.
-The time this takes has not been characterized.
+This was seen in conversions of the whole ADC on transistors with the supply ramped from 0 V, which
+no bench of the project repeats and whose view of the drawn cells was not recorded. The time the
+bias takes to settle has not been characterized.
 
 Electrical characteristics
 --------------------------
@@ -207,7 +209,9 @@ trim search of ``scripts/trim_codes.py``, which runs the stage bench's search (c
 supply and temperature at which it runs, and each code in the table holds only at its own corner. A
 code found at 27 C and 1.2 V and then held does not keep the stage offset within +-2 mV at the ends
 of the supply and temperature ranges, and on a fast die at 85 C and 1.32 V it puts the lowest inputs
-at code 0. The nominal code lies between 3 and 12 at every corner, so that three sigma of mismatch
-stays inside the 16 codes.
+at code 0. This was seen in conversions of the whole ADC with the drawn cells extracted and a held
+code, which no bench of the project repeats, because the stage and convert benches run each corner
+at its own code. The nominal code lies between 3 and 12 at every corner, so that three sigma of
+mismatch stays inside the 16 codes.
 
 .. include:: trim_codes.rst

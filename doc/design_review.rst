@@ -5,8 +5,8 @@ The plan was read by reviewers who had no part in it, each working concrete case
 numbers. Every finding is listed below with the fix that the design carries and the run that covers
 it. Findings 17 and 18 come from a second reading of the plan, and findings 19 to 24 from a review of
 the first landing. Findings 25 to 28 come from a review of the detector re-plan and are listed once
-that re-plan is in the core. Finding 29 comes from conversions of the extracted core with a held trim
-code and with a rising supply. Where no run covers a finding yet, the table says so.
+that re-plan is in the core. Finding 29 comes from conversions of the whole ADC on transistors with
+a held trim code and with a rising supply. Where no run covers a finding yet, the table says so.
 
 .. list-table::
    :header-rows: 1
@@ -174,8 +174,8 @@ code and with a rising supply. Where no run covers a finding yet, the table says
        timing generator), outside ``signoff/``, so CI does not run them.
      - the crossings run (``make crossings``) uses them
    * - 29
-     - A trim code found at 27 C and 1.2 V and then held, or the first conversions after power-up,
-       give wrong codes
+     - A trim code found at 27 C and 1.2 V and then held misses the offset row, and the first
+       conversions after power-up give wrong codes
      - medium
      - The datasheet's Trim and Timing sections state both limits.
-     - no run (datasheet text)
+     - no run
