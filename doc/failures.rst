@@ -364,3 +364,14 @@ Icarus's "Unable to open input file" or on mismatched co-simulator port counts.
 checks that the old absolute path stops within a minute. A clean-clone CI run of e016420, before the
 fix, under a folder with capitals, again gave no code at tt; that of 75a40c5, after it, under another
 such folder, converted at every corner.
+
+Layout builds at once on the kit's PCell library
+------------------------------------------------
+In the clean-clone CI run of 22aa25a the C2 fault's build stopped in ``layout/onez_layout.py`` with
+FileNotFoundError on ``/tmp/via_stack_code_pre.py``, so the faults check counted it as an error
+rather than a catch. While it is imported, the kit's PCell library writes each preprocessed module
+to the temp folder under a fixed name, imports it and deletes it, and signoff builds the fault copies
+side by side, so one build deleted another's file. Six copies of the old script started together,
+three times over, failed 3 times in 18. Fix: the layout script imports the library with
+``tempfile`` pointed at a folder of its own. The same six-copy trial then failed 0 times in 18, and
+the three cells' polygons, references and labels equal those of the old script.

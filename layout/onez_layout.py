@@ -2,13 +2,21 @@
 import argparse
 import os
 import sys
+import tempfile
 
 import gdstk
 
 KIT_PYTHON = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/python")
 sys.path += [KIT_PYTHON, os.path.join(KIT_PYTHON, "pycell4klayout-api/source/python")]
 import klayout.db as pya  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401
+
+# The kit's PCell library writes and deletes its preprocessed modules under fixed names in the temp
+# folder while it is imported, so two builds at once race on them. Each build imports it from a
+# folder of its own.
+with tempfile.TemporaryDirectory(prefix="onez_pycell_") as pycell_folder:
+    tempfile.tempdir = pycell_folder
+    import sg13g2_pycell_lib  # noqa: E402,F401
+tempfile.tempdir = None
 
 GRID = 0.005
 LAYER = {
