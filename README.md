@@ -487,9 +487,9 @@ minutes on 8 cores and 421 CPU minutes (`/usr/bin/time`; 476 at 139769f), and th
 the model, agreement and flow benches and the model's fault, 82 minutes and 515 CPU minutes (with
 about 26 CPU minutes of other simulations beside it), over the aim of 200 CPU minutes, which
 `signoff/pending` lists. That of 75a40c5, with the power split by block, took 93 minutes and 507 CPU
-minutes, with other simulations of about eight cores' load beside it for most of the run; it ended
-SIGNOFF OPEN for onez with every failure on the pending list, and SIGNOFF PASS for the three cell
-configurations.
+minutes, with other simulations of about eight cores' load beside it for most of the run. That of
+951dcf0 took 72 minutes and 467 CPU minutes with nothing else running. Both ended SIGNOFF OPEN for
+onez with every failure on the pending list, and SIGNOFF PASS for the three cell configurations.
 
 The planted fault `tests/cases/c2_size.patch` leaves one of the four C2 units out of the
 common-centroid plan, in the layout script and the schematic alike, so that LVS still matches and C2
